@@ -1,0 +1,72 @@
+.include bias.spice
+.include clkgen.spice
+.include ota.spice
+.include tgate.spice
+.include caps.spice
+
+.subckt digbiquad vdd vss clk iref vsg vcm vin vout trk trkb
+
+xbias vdd vss iref vbt vbp vbn vcasn vcg bias
+* trk and trkb are the early phase p1e and its complement
+xclk vdd vss clk p1 p1b trk trkb p2 p2b p2e p2eb clkgen
+
+* int1: integrates in p2, holds in p1
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
+* int2: integrates in p1, holds in p2
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg ota
+
+* C1 and C3 share the plate node r1, C2 and C4 share r2
+xcaps vss vg1 v1 vg2 vout r1 left1 r2 left2 r1 left3 r2 left4 caps
+
+* C1: vsg in p1, vin in p2
+xs1s0 vdd vss vsg left1 p1 p1b tgate
+xs1s1 vdd vss vsg left1 p1 p1b tgate
+xs1i0 vdd vss vin left1 p2 p2b tgate
+xs1i1 vdd vss vin left1 p2 p2b tgate
+
+* C3: vout in p1, vsg in p2
+xs3o0 vdd vss vout left3 p1 p1b tgate
+xs3o1 vdd vss vout left3 p1 p1b tgate
+xs3s0 vdd vss vsg left3 p2 p2b tgate
+xs3s1 vdd vss vsg left3 p2 p2b tgate
+
+* C2: v1 in p1, vsg in p2
+xs2i0 vdd vss v1 left2 p1 p1b tgate
+xs2i1 vdd vss v1 left2 p1 p1b tgate
+xs2s0 vdd vss vsg left2 p2 p2b tgate
+xs2s1 vdd vss vsg left2 p2 p2b tgate
+
+* C4: vout in p1, vsg in p2
+xs4o0 vdd vss vout left4 p1 p1b tgate
+xs4o1 vdd vss vout left4 p1 p1b tgate
+xs4s0 vdd vss vsg left4 p2 p2b tgate
+xs4s1 vdd vss vsg left4 p2 p2b tgate
+
+* plate switches open on the early phases
+xr1c vdd vss vcm r1 trk trkb tgate
+xr1g vdd vss r1 vg1 p2e p2eb tgate
+xr2g vdd vss r2 vg2 trk trkb tgate
+xr2c vdd vss vcm r2 p2e p2eb tgate
+
+* estimated wire loads
+cw_vg1 vg1 vss 4f
+cw_vg2 vg2 vss 4f
+cw_v1 v1 vss 15f
+cw_vout vout vss 20f
+cw_r1 r1 vss 5f
+cw_r2 r2 vss 5f
+cw_left1 left1 vss 5f
+cw_left2 left2 vss 5f
+cw_left3 left3 vss 5f
+cw_left4 left4 vss 5f
+cw_vsg vsg vss 30f
+cw_vcm vcm vss 20f
+cw_p1 p1 vss 40f
+cw_p1b p1b vss 40f
+cw_p2 p2 vss 40f
+cw_p2b p2b vss 40f
+cw_trk trk vss 30f
+cw_trkb trkb vss 30f
+cw_p2e p2e vss 20f
+cw_p2eb p2eb vss 20f
+.ends digbiquad

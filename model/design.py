@@ -1,0 +1,133 @@
+"""Capacitor ratios of the biquad, rounded to whole cap_mim_m3_1 units."""
+
+import argparse
+import cmath
+import math
+import sys
+
+CORNER_RATIO = 0.1
+UNIT_FF = 102.2
+TOTAL_UNITS = 80
+F3DB_TOLERANCE = 0.003
+
+
+def denominator(d1, d2, w):
+    z = cmath.exp(-1j * w)
+    return 1 + d1 * z + d2 * z * z
+
+
+def flat_d1(d2):
+    return -4 * d2 / (1 + d2)
+
+
+def bisect(function, low, high, steps=200):
+    f_low = function(low)
+    if f_low * function(high) > 0:
+        raise ValueError("no sign change in the interval")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if (function(middle) > 0) == (f_low > 0):
+            low, f_low = middle, function(middle)
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def solve_denominator(ratio=CORNER_RATIO):
+    """d1, d2 of a maximally flat D(z) whose magnitude falls 3 dB at ratio * fs."""
+    w = 2 * math.pi * ratio
+
+    def excess(d2):
+        d1 = flat_d1(d2)
+        return abs(denominator(d1, d2, w)) ** 2 - 2 * abs(denominator(d1, d2, 0)) ** 2
+
+    d2 = bisect(excess, 0.05, 0.95)
+    return flat_d1(d2), d2
+
+
+def gain(a, b, c, e, w):
+    """H(z) = a c z^-1/2 / ((1 + e) + (b c - 2 - e) z^-1 + z^-2)."""
+    z = cmath.exp(-1j * w)
+    return a * c * cmath.sqrt(z) / ((1 + e) + (b * c - 2 - e) * z + z * z)
+
+
+def f3db_ratio(a, b, c, e):
+    """-3 dB frequency over fs, from the DC gain."""
+    reference = abs(gain(a, b, c, e, 0))
+    return bisect(lambda w: abs(gain(a, b, c, e, w)) - reference / math.sqrt(2), 1e-4, math.pi * 0.999) / (2 * math.pi)
+
+
+def v1_peak(c, e, d1, d2, points=4000):
+    """Peak of |v1 / vout_dc| over frequency, with vout's gain normalised to 1 at DC."""
+    peak = 0.0
+    for k in range(points + 1):
+        w = math.pi * k / points
+        z = cmath.exp(-1j * w)
+        vout = abs(denominator(d1, d2, 0)) / abs(denominator(d1, d2, w))
+        peak = max(peak, abs((1 + e) - z) * vout / c)
+    return peak
+
+
+def exact_ratios(ratio=CORNER_RATIO):
+    d1, d2 = solve_denominator(ratio)
+    e = 1 / d2 - 1
+    bc = d1 * (1 + e) + 2 + e
+    c = v1_peak(1.0, e, d1, d2)
+    a = b = bc / c
+    return {"a": a, "b": b, "c": c, "e": e, "d1": d1, "d2": d2}
+
+
+def rounded(ratios, ca_units, cb_units):
+    units = {"CA": ca_units, "CB": cb_units}
+    units["C1"] = units["C3"] = max(1, round(ratios["a"] * ca_units))
+    units["C2"] = max(1, round(ratios["c"] * cb_units))
+    units["C4"] = max(1, round(ratios["e"] * cb_units))
+    return units
+
+
+def ratios_of(units):
+    return {"a": units["C1"] / units["CA"], "b": units["C3"] / units["CA"],
+            "c": units["C2"] / units["CB"], "e": units["C4"] / units["CB"]}
+
+
+def choose(ratios, total=TOTAL_UNITS, ratio=CORNER_RATIO):
+    """The unit counts closest to the total whose -3 dB frequency lies within tolerance; ties go to the smaller error."""
+    best = None
+    for ca_units in range(4, total):
+        for cb_units in range(4, total):
+            units = rounded(ratios, ca_units, cb_units)
+            if sum(units.values()) > total * 1.1:
+                continue
+            error = f3db_ratio(**ratios_of(units)) / ratio - 1
+            if abs(error) > F3DB_TOLERANCE:
+                continue
+            key = (abs(sum(units.values()) - total), abs(error))
+            if best is None or key < best[0]:
+                best = (key, units, error)
+    if best is None:
+        raise ValueError("no rounding meets the tolerance")
+    return best[1], best[2]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--total", type=int, default=TOTAL_UNITS, help="target number of units")
+    parser.add_argument("--fclk", type=float, default=10e6)
+    args = parser.parse_args(argv)
+
+    ratios = exact_ratios()
+    units, error = choose(ratios, args.total)
+    for name in ("a", "b", "c", "e", "d1", "d2"):
+        print(f"{name:3s} = {ratios[name]:.5f}")
+    print()
+    print("cap  units  pF")
+    for name in ("CA", "CB", "C1", "C2", "C3", "C4"):
+        print(f"{name:3s}  {units[name]:5d}  {units[name] * UNIT_FF / 1000:.3f}")
+    print(f"total {sum(units.values())} units, {sum(units.values()) * UNIT_FF / 1000:.2f} pF")
+    f3db = f3db_ratio(**ratios_of(units)) * args.fclk
+    print(f"f3db = {f3db / 1e6:.4f} MHz ({error * 100:+.3f} %)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
