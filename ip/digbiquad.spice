@@ -5,11 +5,23 @@
 .include caps.spice
 
 .subckt digbiquad vdd vss clk iref vsg vcm vin vout trk trkb
-
 xbias vdd vss iref vbt vbp vbn vcasn vcg bias
 * trk and trkb are the early phase p1e and its complement
 xclk vdd vss clk p1 p1b trk trkb p2 p2b p2e p2eb clkgen
+xcore vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b trk trkb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg biquad
 
+* estimated wire loads
+cw_p1 p1 vss 40f
+cw_p1b p1b vss 40f
+cw_p2 p2 vss 40f
+cw_p2b p2b vss 40f
+cw_trk trk vss 30f
+cw_trkb trkb vss 30f
+cw_p2e p2e vss 20f
+cw_p2eb p2eb vss 20f
+.ends digbiquad
+
+.subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg
 * int1: integrates in p2, holds in p1
 xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
 * int2: integrates in p1, holds in p2
@@ -43,9 +55,9 @@ xs4s0 vdd vss vsg left4 p2 p2b tgate
 xs4s1 vdd vss vsg left4 p2 p2b tgate
 
 * plate switches open on the early phases
-xr1c vdd vss vcm r1 trk trkb tgate
+xr1c vdd vss vcm r1 p1e p1eb tgate
 xr1g vdd vss r1 vg1 p2e p2eb tgate
-xr2g vdd vss r2 vg2 trk trkb tgate
+xr2g vdd vss r2 vg2 p1e p1eb tgate
 xr2c vdd vss vcm r2 p2e p2eb tgate
 
 * estimated wire loads
@@ -61,12 +73,4 @@ cw_left3 left3 vss 5f
 cw_left4 left4 vss 5f
 cw_vsg vsg vss 30f
 cw_vcm vcm vss 20f
-cw_p1 p1 vss 40f
-cw_p1b p1b vss 40f
-cw_p2 p2 vss 40f
-cw_p2b p2b vss 40f
-cw_trk trk vss 30f
-cw_trkb trkb vss 30f
-cw_p2e p2e vss 20f
-cw_p2eb p2eb vss 20f
-.ends digbiquad
+.ends biquad

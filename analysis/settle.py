@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Settling time of a signal within one phase of the clock."""
+
+import argparse
+import sys
+
+import numpy as np
+
+import wrdata
+from wrdata import MeasurementError
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not positive")
+    return value
+
+
+def phase_window(table, phase, after):
+    clock = table.real(phase)
+    low, high = clock.min(), clock.max()
+    if high <= low:
+        raise MeasurementError(f"{table.path}: {phase} never switches")
+    middle = 0.5 * (low + high)
+
+    starts = wrdata.crossings(table.x, clock, middle, rising=True)
+    starts = starts[starts >= after]
+    if not len(starts):
+        raise MeasurementError(f"{table.path}: {phase} does not rise after {after:g} s")
+    ends = wrdata.crossings(table.x, clock, middle, rising=False)
+    ends = ends[ends > starts[0]]
+    if not len(ends):
+        raise MeasurementError(f"{table.path}: {phase} rises at {starts[0] * 1e9:.3f} ns and never falls")
+    return starts[0], ends[0]
+
+
+def measure(args):
+    table = wrdata.read(args.file, scale="time")
+    table.require(2)
+    start, end = phase_window(table, args.phase, args.after)
+
+    time = table.x
+    inside = (time > start) & (time < end)
+    window = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(window, time, table.real(args.signal))
+    final = values[-1]
+
+    outside = np.flatnonzero(np.abs(values - final) > args.tol)
+    if not len(outside):
+        raise MeasurementError(f"{args.signal} stays within {args.tol:g} V of its final value "
+                               f"from {start * 1e9:.3f} to {end * 1e9:.3f} ns, there is no step")
+
+    # the band edge on the side the signal last came from
+    last = outside[-1]
+    edge = final + np.copysign(args.tol, values[last] - final)
+    settled = window[last] + (edge - values[last]) * (window[last + 1] - window[last]) / (values[last + 1] - values[last])
+
+    return [
+        f"{args.phase} high from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
+        f"{args.signal} from {values[0]:.5f} V to {final:.5f} V",
+        wrdata.figure("settle_ns", (settled - start) * 1e9, 3),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", help="wrdata file of a transient run")
+    parser.add_argument("--signal", required=True, help="settling column")
+    parser.add_argument("--phase", required=True, help="clock phase column")
+    parser.add_argument("--after", type=float, default=0.0, help="earliest rising edge of the phase, in s")
+    parser.add_argument("--tol", type=positive, default=0.5e-3, help="settling band, in V")
+    return wrdata.run("settle.py", measure, parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+digbiquad offset: vin at the signal ground, one mismatch sample a run
+.param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
+
+.include ../ip/digbiquad.spice
+.include adc.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vsgsrc vsgs 0 {vsg}
+rsg vsgs vsg 100
+vcmsrc vcms 0 {vcm}
+rcm vcms vcm 100
+iiref vdd iref 10u
+riref vdd iref 1meg
+
+* clock
+vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+rclk clks clk 50
+
+* input held at the signal ground through its source impedance
+rin vsgs vin 100
+
+xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
+xadc vdd 0 vout vsg trk trkb smp adc
+
+.tran 0.5n {30/fclk} 0 0.5n
+* the sample the ADC takes at the last falling edge of trk
+.meas tran sample find v(smp) when v(trk)={vdd/2} fall=last
+.meas tran offset_mv param='(sample-vsg)*1e3'
+.end

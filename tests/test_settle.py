@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+import settle
+from support import figures, run, write
+
+TAU = 4e-9
+STEP = 0.5
+TOLERANCE = 0.5e-3
+
+
+def clock(time):
+    """p1 rises through its middle at 10.5 ns and falls at 60.5 ns of every 100 ns."""
+    within = np.mod(time, 100e-9)
+    return 1.8 * np.interp(within, [0, 10e-9, 11e-9, 60e-9, 61e-9, 100e-9], [0, 0, 1, 1, 0, 0])
+
+
+def exponential(time, start, tau, low=0.2):
+    elapsed = np.clip(time - start, 0, None)
+    return low + STEP * (1 - np.exp(-elapsed / tau))
+
+
+def expected_ns(tau, tolerance=TOLERANCE, length=50e-9):
+    return -tau * np.log(tolerance / STEP + np.exp(-length / tau)) * 1e9
+
+
+@pytest.fixture
+def steps(tmp_path):
+    """A step in the p1 at 10.5 ns with TAU, back down in p2, and a faster step in the next p1."""
+    time = np.arange(0, 200e-9, 0.02e-9)
+    signal = np.where(time < 60.5e-9, exponential(time, 10.5e-9, TAU), 0.7)
+    signal = np.where(time > 70e-9, 0.2 + 0.5 * np.exp(-(time - 70e-9) / 1e-9), signal)
+    signal = np.where(time > 110.5e-9, exponential(time, 110.5e-9, TAU / 2), signal)
+    return write(tmp_path / "settle.txt", [("time", time), ("v(vout)", signal), ("v(p1)", clock(time))])
+
+
+def arguments(path, *extra):
+    return [path, "--signal", "v(vout)", "--phase", "v(p1)", *extra]
+
+
+def test_exponential_step(steps, capsys):
+    code, out, err = run(settle, arguments(steps), capsys)
+    assert code == 0, err
+    assert figures(out) == {"settle_ns": pytest.approx(expected_ns(TAU), abs=0.005)}
+
+
+def test_band_width(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--tol", "1e-3"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(expected_ns(TAU, 1e-3), abs=0.005)
+
+
+def test_after_selects_the_next_phase(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "20e-9"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(expected_ns(TAU / 2), abs=0.005)
+
+
+def piecewise(tmp_path, points):
+    time = np.arange(0, 100e-9, 0.25e-9)
+    corners, values = zip(*points)
+    signal = np.interp(time, np.array(corners) * 1e-9, values)
+    return write(tmp_path / "ring.txt", [("time", time), ("v(vout)", signal), ("v(p1)", clock(time))])
+
+
+@pytest.mark.parametrize("points, settled", [
+    # undershoot, then a smaller overshoot that is the last to leave the band
+    ([(0, 0.2), (10.5, 0.2), (20, 0.7), (25, 0.698), (30, 0.7), (35, 0.7008), (36, 0.7)], 35.375 - 10.5),
+    # a small excursion first, then a larger one last
+    ([(0, 0.2), (10.5, 0.2), (20, 0.7), (25, 0.7008), (26, 0.7), (30, 0.698), (31, 0.7)], 30.75 - 10.5),
+])
+def test_last_exit_from_the_band(tmp_path, capsys, points, settled):
+    code, out, err = run(settle, arguments(piecewise(tmp_path, points)), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(settled, abs=6e-4)
+
+
+def test_final_value_is_taken_at_the_end_of_the_phase(tmp_path, capsys):
+    # a 2 mV droop after p1 ends must not move the final value
+    path = piecewise(tmp_path, [(0, 0.2), (10.5, 0.2), (20, 0.7), (62, 0.7), (64, 0.702)])
+    code, out, err = run(settle, arguments(path), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(20 - 0.0005 * 9.5 / 0.5 - 10.5, abs=6e-4)
+
+
+def test_no_step(tmp_path, capsys):
+    code, out, err = run(settle, arguments(piecewise(tmp_path, [(0, 0.7), (100, 0.7002)])), capsys)
+    assert code == 1
+    assert "no step" in err
+    assert not figures(out)
+
+
+def test_missing_edges(steps, tmp_path, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "150e-9"), capsys)
+    assert code == 1
+    assert "does not rise after" in err
+
+    time = np.arange(0, 40e-9, 0.1e-9)
+    path = write(tmp_path / "short.txt", [("time", time), ("v(vout)", exponential(time, 10.5e-9, TAU)), ("v(p1)", clock(time))])
+    code, out, err = run(settle, arguments(path), capsys)
+    assert code == 1
+    assert "never falls" in err
+    assert not figures(out)
+
+
+def test_missing_or_garbled_input(steps, tmp_path, capsys):
+    code, out, err = run(settle, arguments(tmp_path / "absent.txt"), capsys)
+    assert code == 1
+    assert "no such file" in err
+
+    code, out, err = run(settle, [steps, "--signal", "v(out)", "--phase", "v(p1)"], capsys)
+    assert code == 1
+    assert "no column v(out)" in err
+
+    lines = steps.read_text().splitlines()
+    lines[40] = lines[40].rsplit(maxsplit=1)[0]
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(lines) + "\n")
+    code, out, err = run(settle, arguments(path), capsys)
+    assert code == 1
+    assert "line 41: 2 fields" in err
+    assert not figures(out)

@@ -1,0 +1,36 @@
+# Measurement scripts
+
+The benches write their vectors with ngspice `wrdata`, with `wr_singlescale` and `wr_vecnames` set, and a post step runs one of these scripts from the project root. Each script prints its figures as `name = number` lines on stdout. Every other line it prints is free text without an equals sign. A missing file or column, a row that is not numeric, too few points, or a measurement that cannot be made ends the script with a message on stderr and a non-zero status, and no figure is printed.
+
+`wrdata.py` reads the files for all of them. The first line holds the column names with the scale (`time` or `frequency`) first, and a complex vector fills two columns (real, imaginary) under its name repeated.
+
+## Scripts
+
+| Script | Call | Figures |
+|---|---|---|
+| tones.py | `tones.py FILE --input COL --output COL --strobe COL --tones F1,F2,... [--skip N] [--count M]` | passband_db, f3db_mhz |
+| settle.py | `settle.py FILE --signal COL --phase COL [--after T] [--tol V]` | settle_ns |
+| loopgain.py | `loopgain.py FILE [FILE ...]` | pm_deg, fc_mhz, gm_db |
+| noise.py | `noise.py [--psd FILE@GAIN ...] [--ktc CAP@GAIN ...] [--temp CELSIUS]` | noise_uv |
+
+Frequencies are in Hz, times in s, voltages in V and capacitances in F.
+
+### Tone gains
+
+The output is sampled where the strobe falls through the middle of its swing (the falling edge of trk), at an instant interpolated linearly in time. The first N samples are dropped (20 by default) and the next M are kept (200 by default). The input and output are read at those instants, and a sum of sines at the listed tones plus a constant is fitted to each by least squares. A tone's gain is the output amplitude over the input amplitude in dB. passband_db is the gain of the lowest tone. f3db_mhz is interpolated linearly in dB against frequency between the two adjacent tones that bracket a gain 3 dB below the lowest tone's, and the script fails if no pair does.
+
+### Settling
+
+The window opens at the first rising crossing of the phase column through its mid-swing at or after `--after` (0 by default) and closes at the next falling crossing. The final value is the signal at the close. settle_ns runs from the opening to the instant the signal last enters the band of the final value plus or minus `--tol` (0.5 mV by default). A signal that stays within the band over the whole window is not a step, and the script fails on it.
+
+### Loop gain
+
+Each file holds `frequency` and the complex return ratio `t`, which is positive and real at low frequency for negative feedback. The phase is unwrapped from the first point. At every 0 dB crossing of |t|, falling or rising and interpolated in log frequency, the phase margin is 180 degrees plus the phase. At every crossing of the phase through -180 degrees plus a multiple of 360, the gain margin is -20 log10 |t|. The script prints one line per file, named by its stem, then the least phase margin over every crossing of every file as pm_deg with its frequency as fc_mhz, and the least gain margin as gm_db. When no file has a phase crossing, a sentence says so in place of gm_db. A file without a 0 dB crossing is an error.
+
+### Noise
+
+Each density file holds `frequency` and one real column, the onoise spectrum in V/sqrt(Hz). Its square is integrated over the file's own grid by the trapezoid rule and multiplied by GAIN squared. Each `--ktc` term adds kT/C times GAIN squared, at the temperature given by `--temp` or else by the SIGNOFF_TEMP environment variable. noise_uv is the root of the sum in microvolts. It is an estimate from .noise and kT/C, not a periodic noise analysis, and the script prints a line saying so.
+
+## Tests
+
+The tests run with `python3 -m pytest -q tests` and use numpy only. Each script is checked on signals with a known answer. The tone test uses the biquad H(z) = a c z^-1/2 / ((1 + e) + (b c - 2 - e) z^-1 + z^-2) with a = b = 0.40678, c = 1.46333 and e = 1.42860, whose gain falls 3 dB at 1.000 MHz at a 10 MHz clock. Its output is held on cload only around the falling edge of trk and reset to vsg in p2, so sampling on the rising edge fails. `tests/cases/rc_ac.txt` is the output of `tests/cases/rc.sp` from ngspice-45 and checks the reader on a real complex file.
