@@ -109,6 +109,31 @@ def choose(ratios, total=TOTAL_UNITS, ratio=CORNER_RATIO):
     return best[1], best[2]
 
 
+def noise_bandwidth(response, points=20000):
+    """(1/pi) times the integral of |response|^2 over 0 to pi: the output variance of unit white sampled noise."""
+    return sum(abs(response(math.pi * (k + 0.5) / points)) ** 2 for k in range(points)) / points
+
+
+def noise_gains(units):
+    """Gains from each capacitor's kT/C, two samples a cycle, and from int1's held output, to vout's rms noise."""
+    r = ratios_of(units)
+    a, b, c, e = r["a"], r["b"], r["c"], r["e"]
+
+    def damped(w):
+        z = cmath.exp(-1j * w)
+        return (1 - z) / ((1 + e) + (b * c - 2 - e) * z + z * z)
+
+    through_int1 = math.sqrt(2 * noise_bandwidth(lambda w: gain(a, b, c, e, w)))
+    through_int2 = math.sqrt(2 * noise_bandwidth(damped))
+    return {
+        "C1": through_int1,
+        "C3": through_int1 * units["C3"] / units["C1"],
+        "C2": through_int2 * units["C2"] / units["CB"],
+        "C4": through_int2 * units["C4"] / units["CB"],
+        "v1": through_int2 / math.sqrt(2) * units["C2"] / units["CB"],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--total", type=int, default=TOTAL_UNITS, help="target number of units")
@@ -126,6 +151,10 @@ def main(argv=None):
     print(f"total {sum(units.values())} units, {sum(units.values()) * UNIT_FF / 1000:.2f} pF")
     f3db = f3db_ratio(**ratios_of(units)) * args.fclk
     print(f"f3db = {f3db / 1e6:.4f} MHz ({error * 100:+.3f} %)")
+    print()
+    print("noise gains to vout")
+    for name, value in noise_gains(units).items():
+        print(f"{name:3s}  {value:.4f}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import pathlib
 import subprocess
@@ -74,3 +75,18 @@ def test_caps_netlist_matches_the_design():
         low = name.lower()
         assert text.count(f"\nx{low}_") == count
     assert " m=" not in text
+
+
+def test_noise_bandwidth_of_known_responses():
+    assert design.noise_bandwidth(lambda w: 1.0) == pytest.approx(1.0, rel=1e-9)
+    assert design.noise_bandwidth(lambda w: 1 - cmath.exp(-1j * w)) == pytest.approx(2.0, rel=1e-6)
+    assert design.noise_bandwidth(lambda w: 2.0) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_noise_gains_scale_with_the_capacitor_ratios():
+    units, _ = design.choose(design.exact_ratios())
+    gains = design.noise_gains(units)
+    assert gains["C1"] == pytest.approx(0.6757, abs=2e-3)
+    assert gains["C2"] == pytest.approx(0.9586, abs=2e-3)
+    doubled = dict(units, C4=2 * units["C4"])
+    assert design.noise_gains(doubled)["C4"] > 1.5 * design.noise_gains(doubled)["C2"]
