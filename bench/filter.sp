@@ -33,15 +33,15 @@ xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb smp adc
 
 * 20 cycles to settle, then 200 samples
-.tran 0.2n {221/fclk} 0 0.2n
-.meas tran ivdd avg i(vdd) from={20/fclk} to={220/fclk}
-.meas tran power_mw param='-ivdd*vdd*1e3'
-
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vins) v(vsgs) v(smp) v(trk) v(vout) i(vdd)
-run
+save v(vins) v(vsgs) v(smp) v(trk) v(vdd) i(vdd)
+tran 0.2n 22.1u 0 0.2n
+meas tran ivdd avg i(vdd) from=2u to=22u
+meas tran vsupply avg v(vdd) from=2u to=22u
+let power_mw = -ivdd*vsupply*1e3
+print power_mw
 let input = v(vins) - v(vsgs)
 let output = v(smp) - v(vsgs)
 let strobe = v(trk)

@@ -1,0 +1,99 @@
+ota open-loop gain with the output integrator's p1 load
+.param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
+.param level=0.70
+
+.include ../ip/ota.spice
+.include ../ip/bias.spice
+.include ../ip/tgate.spice
+.include ../ip/caps.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vidd vdd vdd_ota 0
+iiref vdd iref 10u
+riref vdd iref 1meg
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 100
+vvsg vsg_source 0 {vsg}
+rvsg vsg_source vsg 100
+vinp inp_source 0 dc {vcm} ac 1
+rinp inp_source inp 100
+vv1 v1_source 0 {2*vsg-level}
+rv1 v1_source v1 100
+vvin vin_source 0 {vsg}
+rvin vin_source vin 100
+
+* output level servo
+* the two 1 gohm resistors hold vout at 2 vcm - vset at dc only. above a few hz the p1 capacitors
+* close the loop, so the gain is taken as vout over the input difference, which holds open or closed.
+vset set 0 {2*vcm-level}
+rset set vg2 1g
+rfeedback vout vg2 1g
+
+xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
+xota vdd_ota 0 inp vg2 vout vbt vbp vbn vcasn vcg ota
+xcaps 0 vcm v1 vg2 vout r1 c1b r2 c2b r1 c3b r2 c4b caps
+
+* switches held in p1
+xc1_p1a vdd 0 vsg c1b vdd 0 tgate
+xc1_p1b vdd 0 vsg c1b vdd 0 tgate
+xc1_p2a vdd 0 vin c1b 0 vdd tgate
+xc1_p2b vdd 0 vin c1b 0 vdd tgate
+xr1_p1 vdd 0 vcm r1 vdd 0 tgate
+xr1_p2 vdd 0 r1 vcm 0 vdd tgate
+xc2_p1a vdd 0 v1 c2b vdd 0 tgate
+xc2_p1b vdd 0 v1 c2b vdd 0 tgate
+xc2_p2a vdd 0 vsg c2b 0 vdd tgate
+xc2_p2b vdd 0 vsg c2b 0 vdd tgate
+xc3_p1a vdd 0 vout c3b vdd 0 tgate
+xc3_p1b vdd 0 vout c3b vdd 0 tgate
+xc3_p2a vdd 0 vsg c3b 0 vdd tgate
+xc3_p2b vdd 0 vsg c3b 0 vdd tgate
+xc4_p1a vdd 0 vout c4b vdd 0 tgate
+xc4_p1b vdd 0 vout c4b vdd 0 tgate
+xc4_p2a vdd 0 vsg c4b 0 vdd tgate
+xc4_p2b vdd 0 vsg c4b 0 vdd tgate
+xr2_p1 vdd 0 r2 vg2 vdd 0 tgate
+xr2_p2 vdd 0 vcm r2 0 vdd tgate
+
+* adc sampling input
+xadc_a vdd 0 vout sample vdd 0 tgate
+xadc_b vdd 0 vout sample vdd 0 tgate
+xadc_reset vdd 0 vsg sample 0 vdd tgate
+csample sample 0 {cload}
+
+.control
+set num_threads=1
+save vout inp vg2 vdd_ota xota.tail vidd#branch @m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+
+op
+let idd_ua = i(vidd)*1e6
+let tail_margin_mv = (v(vdd_ota)-v(xota.tail)-abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]))*1000
+print tail_margin_mv idd_ua
+
+* gain and unity-gain frequency at mid-swing
+ac dec 20 1 10e9
+let gain = db(v(vout)/(v(inp)-v(vg2)))
+let gain_db = gain[0]
+let k = 0
+while gain[k] > 0
+  let k = k + 1
+end
+let f1 = real(frequency[k-1])
+let f2 = real(frequency[k])
+let ugbw_mhz = f1*exp(ln(f2/f1)*gain[k-1]/(gain[k-1]-gain[k]))/1e6
+print gain_db ugbw_mhz
+
+* gain at the ends of the swing
+alterparam level=0.30
+reset
+ac lin 1 1 1
+let gain_low_db = db(v(vout)/(v(inp)-v(vg2)))
+print gain_low_db
+alterparam level=1.10
+reset
+ac lin 1 1 1
+let gain_high_db = db(v(vout)/(v(inp)-v(vg2)))
+print gain_high_db
+.endc
+.end
