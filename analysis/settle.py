@@ -17,7 +17,14 @@ def positive(text):
     return value
 
 
-def phase_window(table, phase, after):
+def fraction(text):
+    value = float(text)
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not between 0 and 1")
+    return value
+
+
+def phase_window(table, phase, after, end_level=0.5):
     clock = table.real(phase)
     low, high = clock.min(), clock.max()
     if high <= low:
@@ -28,7 +35,7 @@ def phase_window(table, phase, after):
     starts = starts[starts >= after]
     if not len(starts):
         raise MeasurementError(f"{table.path}: {phase} does not rise after {after:g} s")
-    ends = wrdata.crossings(table.x, clock, middle, rising=False)
+    ends = wrdata.crossings(table.x, clock, low + end_level * (high - low), rising=False)
     ends = ends[ends > starts[0]]
     if not len(ends):
         raise MeasurementError(f"{table.path}: {phase} rises at {starts[0] * 1e9:.3f} ns and never falls")
@@ -38,7 +45,7 @@ def phase_window(table, phase, after):
 def measure(args):
     table = wrdata.read(args.file, scale="time")
     table.require(2)
-    start, end = phase_window(table, args.phase, args.after)
+    start, end = phase_window(table, args.phase, args.after, args.end_level)
 
     time = table.x
     inside = (time > start) & (time < end)
@@ -69,6 +76,8 @@ def main(argv=None):
     parser.add_argument("--signal", required=True, help="settling column")
     parser.add_argument("--phase", required=True, help="clock phase column")
     parser.add_argument("--after", type=float, default=0.0, help="earliest rising edge of the phase, in s")
+    parser.add_argument("--end-level", type=fraction, default=0.5,
+                        help="share of the swing where the phase's fall ends the window; above 0.5 it ends before the edge's own feedthrough")
     parser.add_argument("--tol", type=positive, default=0.5e-3, help="settling band, in V")
     return wrdata.run("settle.py", measure, parser.parse_args(argv))
 

@@ -24,15 +24,19 @@ vvin vin_source 0 {vsg}
 rvin vin_source vin 100
 
 * output level servo
-* the two 1 gohm resistors hold vout at 2 vcm - vset at dc only. above a few hz the p1 capacitors
-* close the loop, so the gain is taken as vout over the input difference, which holds open or closed.
+* the 1 gohm pair holds vout at 2 vcm - vset, and the 1 uf capacitor grounds inn from well below
+* the lowest frequency. the p1 feedback capacitors end on their own node vfb, so the ota sees
+* their series load without a closed loop that would add its common-mode gain to the figure.
 vset set 0 {2*vcm-level}
-rset set vg2 1g
-rfeedback vout vg2 1g
+rset set inn 1g
+rfeedback vout inn 1g
+cservo inn 0 1u
+rfb vfb vcm 1g
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
-xota vdd_ota 0 inp vg2 vout vbt vbp vbn vcasn vcg ota
-xcaps 0 vcm v1 vg2 vout r1 c1b r2 c2b r1 c3b r2 c4b caps
+xota vdd_ota 0 inp inn vout vbt vbp vbn vcasn vcg ota
+* int1's virtual ground is taken as vcm
+xcaps 0 vcm v1 vfb vout r1 c1b r2 c2b r1 c3b r2 c4b caps
 
 * switches held in p1
 xc1_p1a vdd 0 vsg c1b vdd 0 tgate
@@ -53,7 +57,7 @@ xc4_p1a vdd 0 vout c4b vdd 0 tgate
 xc4_p1b vdd 0 vout c4b vdd 0 tgate
 xc4_p2a vdd 0 vsg c4b 0 vdd tgate
 xc4_p2b vdd 0 vsg c4b 0 vdd tgate
-xr2_p1 vdd 0 r2 vg2 vdd 0 tgate
+xr2_p1 vdd 0 r2 vfb vdd 0 tgate
 xr2_p2 vdd 0 vcm r2 0 vdd tgate
 
 * adc sampling input
@@ -64,7 +68,7 @@ csample sample 0 {cload}
 
 .control
 set num_threads=1
-save vout inp vg2 vdd_ota xota.tail vidd#branch @m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+save vout inp inn vdd_ota xota.tail vidd#branch @m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 
 op
 let idd_ua = i(vidd)*1e6
@@ -73,7 +77,7 @@ print tail_margin_mv idd_ua
 
 * gain and unity-gain frequency at mid-swing
 ac dec 20 1 10e9
-let gain = db(v(vout)/(v(inp)-v(vg2)))
+let gain = db(v(vout)/(v(inp)-v(inn)))
 let gain_db = gain[0]
 let k = 0
 while gain[k] > 0
@@ -88,12 +92,12 @@ print gain_db ugbw_mhz
 alterparam level=0.30
 reset
 ac lin 1 1 1
-let gain_low_db = db(v(vout)/(v(inp)-v(vg2)))
+let gain_low_db = db(v(vout)/(v(inp)-v(inn)))
 print gain_low_db
 alterparam level=1.10
 reset
 ac lin 1 1 1
-let gain_high_db = db(v(vout)/(v(inp)-v(vg2)))
+let gain_high_db = db(v(vout)/(v(inp)-v(inn)))
 print gain_high_db
 .endc
 .end

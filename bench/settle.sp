@@ -1,7 +1,7 @@
 digbiquad settle: 0.5 V step of the output integrator in p1
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 * vin puts vout at 0.45 V, and the injected charge lifts it to 0.95 V
-.param vstart=0.45 cycle=40 qstep=1.125p width=1n
+.param vstart=0.45 cycle=40 qstep=1.125p cinject=50f
 
 .include ../ip/digbiquad.spice
 .include adc.spice
@@ -37,16 +37,19 @@ cw_p1eb p1eb 0 30f
 cw_p2e p2e 0 20f
 cw_p2eb p2eb 0 20f
 
-* charge drawn from int2's virtual ground as p1 of the chosen cycle starts
-iinj vg2 0 pwl(0 0 {cycle/fclk+0.5n} 0 {cycle/fclk+0.6n} {qstep/width} {cycle/fclk+0.5n+width} {qstep/width} {cycle/fclk+0.6n+width} 0)
+* charge drawn from int2's virtual ground as p1 of the chosen cycle closes its switches.
+* the step follows the p1 edge, so it arrives with the charge of C2 and C4 at every corner.
+bstep step 0 v = {-qstep/cinject} * 0.5 * (1 + tanh(20 * (v(p1) - {vdd/2}))) * (time > {(cycle-0.25)/fclk} ? 1 : 0)
+cinject step vg2 {cinject}
 
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(p1)
-tran 0.05n 4.075u 0 0.05n
+save v(vout) v(p1e)
+tran 0.05n 4.056u 0 0.05n
 let output = v(vout)
-let phase = v(p1)
+let phase = v(p1e)
 wrdata settle.txt output phase
 .endc
 .end

@@ -120,3 +120,21 @@ def test_missing_or_garbled_input(steps, tmp_path, capsys):
     assert code == 1
     assert "line 41: 2 fields" in err
     assert not figures(out)
+
+
+def test_end_level_keeps_the_edge_feedthrough_out(tmp_path, capsys):
+    # the falling phase kicks the signal by 10 mV after it passes 90% of its swing, before its middle
+    path = piecewise(tmp_path, [(0, 0.2), (10.5, 0.2), (20, 0.7), (60.3, 0.7), (60.45, 0.71), (70, 0.71)])
+    code, out, err = run(settle, arguments(path, "--end-level", "0.9"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(20 - 0.0005 * 9.5 / 0.5 - 10.5, abs=6e-4)
+
+    code, out, err = run(settle, arguments(path), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] > 49
+
+
+def test_end_level_outside_the_swing_is_refused(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--end-level", "1.5"), capsys)
+    assert code == 2
+    assert not figures(out)

@@ -1,0 +1,104 @@
+input integrator loop gain, switches held in each phase
+.param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
+.param phase=1 level=0.70
+
+.include ../ip/ota.spice
+.include ../ip/bias.spice
+.include ../ip/tgate.spice
+.include ../ip/caps.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+iiref vdd iref 10u
+riref vdd iref 1meg
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 100
+vvsg vsg_source 0 {vsg}
+rvsg vsg_source vsg 100
+vvin vin_source 0 {level}
+rvin vin_source vin 100
+
+* phases held at dc
+vp1 p1 0 {vdd*(2-phase)}
+vp1b p1b 0 {vdd*(phase-1)}
+vp2 p2 0 {vdd*(phase-1)}
+vp2b p2b 0 {vdd*(2-phase)}
+
+* output level servos
+* each pair of 1 gohm resistors sets its integrator's output to 2 vcm - vset at dc and acts only
+* far below the band. v1 is held at its steady value for the vout level, 2 vsg - vout.
+vset1 set1 0 {2*vcm-(2*vsg-level)}
+rset1 set1 vg1 1g
+rfeedback1 v1 vg1 1g
+vset2 set2 0 {2*vcm-level}
+rset2 set2 vg2 1g
+rfeedback2 vout vg2 1g
+
+xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
+
+* loop break at the output of int1's ota
+xota1 vdd 0 vcm vg1 break vbt vbp vbn vcasn vcg ota
+vinject break v1 dc 0 ac 1
+iinject 0 break dc 0 ac 0
+xota2 vdd 0 vcm vg2 vout vbt vbp vbn vcasn vcg ota
+
+xcaps 0 vg1 v1 vg2 vout r1 c1b r2 c2b r1 c3b r2 c4b caps
+
+* signal-side switches
+xc1_p1a vdd 0 vsg c1b p1 p1b tgate
+xc1_p1b vdd 0 vsg c1b p1 p1b tgate
+xc1_p2a vdd 0 vin c1b p2 p2b tgate
+xc1_p2b vdd 0 vin c1b p2 p2b tgate
+xc2_p1a vdd 0 v1 c2b p1 p1b tgate
+xc2_p1b vdd 0 v1 c2b p1 p1b tgate
+xc2_p2a vdd 0 vsg c2b p2 p2b tgate
+xc2_p2b vdd 0 vsg c2b p2 p2b tgate
+xc3_p1a vdd 0 vout c3b p1 p1b tgate
+xc3_p1b vdd 0 vout c3b p1 p1b tgate
+xc3_p2a vdd 0 vsg c3b p2 p2b tgate
+xc3_p2b vdd 0 vsg c3b p2 p2b tgate
+xc4_p1a vdd 0 vout c4b p1 p1b tgate
+xc4_p1b vdd 0 vout c4b p1 p1b tgate
+xc4_p2a vdd 0 vsg c4b p2 p2b tgate
+xc4_p2b vdd 0 vsg c4b p2 p2b tgate
+
+* plate-side switches
+xr1_p1 vdd 0 vcm r1 p1 p1b tgate
+xr1_p2 vdd 0 r1 vg1 p2 p2b tgate
+xr2_p1 vdd 0 r2 vg2 p1 p1b tgate
+xr2_p2 vdd 0 vcm r2 p2 p2b tgate
+
+* adc sampling input
+xadc_a vdd 0 vout sample p1 p1b tgate
+xadc_b vdd 0 vout sample p1 p1b tgate
+xadc_reset vdd 0 vsg sample p2 p2b tgate
+csample sample 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save break vinject#branch
+
+foreach phase 1 2
+  foreach level 0.30 0.70 0.95 1.10
+    alterparam phase=$phase
+    alterparam level=$level
+    reset
+
+    * voltage injection, then current injection
+    alter vinject ac=1
+    alter iinject ac=0
+    ac dec 50 1e3 10e9
+    set voltage_run = $curplot
+    alter vinject ac=0
+    alter iinject ac=1
+    ac dec 50 1e3 10e9
+
+    let t = -1/(1-1/(2*({$voltage_run}.i(vinject)*v(break)-{$voltage_run}.v(break)*i(vinject))+{$voltage_run}.v(break)+i(vinject)))
+    wrdata loop_p{$phase}_{$level}.txt t
+    destroy all
+  end
+end
+.endc
+.end
