@@ -17,14 +17,14 @@ def positive(text):
     return value
 
 
-def fraction(text):
+def not_negative(text):
     value = float(text)
-    if not 0 < value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not between 0 and 1")
+    if not value >= 0:
+        raise argparse.ArgumentTypeError(f"{text} is negative")
     return value
 
 
-def phase_window(table, phase, after, end_level=0.5):
+def phase_window(table, phase, after, guard=0.0):
     clock = table.real(phase)
     low, high = clock.min(), clock.max()
     if high <= low:
@@ -35,7 +35,7 @@ def phase_window(table, phase, after, end_level=0.5):
     starts = starts[starts >= after]
     if not len(starts):
         raise MeasurementError(f"{table.path}: {phase} does not rise after {after:g} s")
-    ends = wrdata.crossings(table.x, clock, low + end_level * (high - low), rising=False)
+    ends = wrdata.crossings(table.x, clock, middle, rising=False) - guard
     ends = ends[ends > starts[0]]
     if not len(ends):
         raise MeasurementError(f"{table.path}: {phase} rises at {starts[0] * 1e9:.3f} ns and never falls")
@@ -45,7 +45,7 @@ def phase_window(table, phase, after, end_level=0.5):
 def measure(args):
     table = wrdata.read(args.file, scale="time")
     table.require(2)
-    start, end = phase_window(table, args.phase, args.after, args.end_level)
+    start, end = phase_window(table, args.phase, args.after, args.guard)
 
     time = table.x
     inside = (time > start) & (time < end)
@@ -76,8 +76,8 @@ def main(argv=None):
     parser.add_argument("--signal", required=True, help="settling column")
     parser.add_argument("--phase", required=True, help="clock phase column")
     parser.add_argument("--after", type=float, default=0.0, help="earliest rising edge of the phase, in s")
-    parser.add_argument("--end-level", type=fraction, default=0.5,
-                        help="share of the swing where the phase's fall ends the window; above 0.5 it ends before the edge's own feedthrough")
+    parser.add_argument("--guard", type=not_negative, default=0.0,
+                        help="end the window this long before the phase falls, in s, to keep the edge's own feedthrough out")
     parser.add_argument("--tol", type=positive, default=0.5e-3, help="settling band, in V")
     return wrdata.run("settle.py", measure, parser.parse_args(argv))
 

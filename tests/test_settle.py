@@ -122,10 +122,10 @@ def test_missing_or_garbled_input(steps, tmp_path, capsys):
     assert not figures(out)
 
 
-def test_end_level_keeps_the_edge_feedthrough_out(tmp_path, capsys):
-    # the falling phase kicks the signal by 10 mV after it passes 90% of its swing, before its middle
-    path = piecewise(tmp_path, [(0, 0.2), (10.5, 0.2), (20, 0.7), (60.3, 0.7), (60.45, 0.71), (70, 0.71)])
-    code, out, err = run(settle, arguments(path, "--end-level", "0.9"), capsys)
+def test_guard_keeps_the_edge_feedthrough_out(tmp_path, capsys):
+    # the signal is kicked by 10 mV just before the phase falls through its middle at 60.5 ns
+    path = piecewise(tmp_path, [(0, 0.2), (10.5, 0.2), (20, 0.7), (60.0, 0.7), (60.25, 0.71), (70, 0.71)])
+    code, out, err = run(settle, arguments(path, "--guard", "0.5e-9"), capsys)
     assert code == 0, err
     assert figures(out)["settle_ns"] == pytest.approx(20 - 0.0005 * 9.5 / 0.5 - 10.5, abs=6e-4)
 
@@ -134,7 +134,7 @@ def test_end_level_keeps_the_edge_feedthrough_out(tmp_path, capsys):
     assert figures(out)["settle_ns"] > 49
 
 
-def test_end_level_outside_the_swing_is_refused(steps, capsys):
-    code, out, err = run(settle, arguments(steps, "--end-level", "1.5"), capsys)
+def test_negative_guard_is_refused(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--guard", "-1e-9"), capsys)
     assert code == 2
     assert not figures(out)
