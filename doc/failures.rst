@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while the circuit was built is listed with its cause and its fix. Figures are from the schematic.
+
+Clock generator
+---------------
+
+Early phase led by 1.9 ns
+  The first delay from each early phase to its delayed phase had three 1 um inverters and a sharpening inverter, which gave a lead of 1.90 ns at tt against the 0.5 to 1.5 ns target. One inverter of 1.3 um and one sharpening inverter now give 0.74 to 1.26 ns over the corners.
+
+OTA and bias
+------------
+
+Servo loop latched the output at a rail
+  The first netlist had inp on the diode side of the mirror, so the bench's DC servo closed a positive loop. inn now drives the diode side (xm1) and inp the output side (xm2).
+
+Offset from unequal finger widths
+  Bias sources with 4 um fingers against 8 um fingers in xm10 made xm9 and xm10 differ by 9 %, an input offset of 8.6 mV. Each mirror family now uses one finger width.
+
+Gain read with the loop closed
+  The first ota_ac bench ended the integrator capacitors on inn, so the reading included the common-mode gain (87 to 106 dB read, about 65 dB true). The feedback capacitors now end on a node of their own and a 1 uF servo capacitor grounds inn.
+
+Low gain at the hot corners
+  xm6 at 100/0.5 um reached a saturation voltage of 0.148 V at 125 C, and the gain fell to 61 dB at 0.70 V and 48 dB at 0.3 V. xm6 is now 160/0.4 um, and the vbp family (xm7, xm10) has L = 1 um.
+
+Weakly damped hold phase
+  With 80 uA in xm8, int1's hold phase (feedback factor near 1, light load) had a pole pair near 550 MHz and a gain margin of only 7.8 dB. xm8 now carries 120 uA at L = 0.15 um, and the tail was raised to 105 uA to keep the bandwidth.
+
+Systematic offset from the pair's drains
+  Unequal drain voltages on the input pair gave -2.6 mV of systematic offset. xm3 and xm4 are now 24/0.75 um, so their gate voltage matches xm6's.
+
+Noise four times the limit
+  The first OTA and bias gave an estimated 742 uV of output noise at tt against 250 uV. About 450 uV comes from the bias lines, whose small diodes are mirrored 12, 24 and 60 times into xm9, xm10 and xm7 without decoupling, and about 320 uV from the OTA, where xm9, xm10 and the mirror have a transconductance close to the input pair's. The noise row stays pending until this is mended.
+
+Switches
+--------
+
+Low gain at 0.3 V out, hot corners
+  The off switches on the vsg side have their wells tied to vsg. With vout at 0.3 V their body junctions are forward-biased by 0.4 V and load the output at 125 C, so the OTA's gain at 0.3 V out is 51.5 dB at ff_hot against a 54 dB target. Removing those gates raised it by 7 to 10 dB in a trial. Switching each well to the rail while its gate is off would mend both this and the static-clock case of the design review.
+
+Benches
+-------
+
+ADC reset overlapping the sample
+  The first ADC model drove its reset gate with trkb, so the reset began while the sampling gate was still closing. The sample lost 12 % of its signal and the passband gain read -0.33 dB at tt. The reset now has its own timing well inside p2, and the passband reads +0.03 dB.
+
+Transient run twice
+  The first filter deck had a .tran line and a run command in its control block, so ngspice simulated twice and the second pass lost the power measure. The analyses now sit in the control block only.
+
+Settling step lost before p1
+  The first settle bench injected its charge 0.5 ns after the clock edge, before p1 had closed its switches. With CB alone as feedback the output swung to 1.37 V, and the step that was left was 0.35 V. The charge now follows the p1 edge, as C2's and C4's charge does.
+
+Settling read through the edge's feedthrough
+  The window first ended at the middle of p1e's falling edge. The opening switches kick vout by about 10 mV before that point, so every run read the whole phase (47 ns). The window now ends 0.5 ns before the edge, and tt reads 19 ns.
