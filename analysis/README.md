@@ -9,7 +9,7 @@ The benches write their vectors with ngspice `wrdata`, with `wr_singlescale` and
 | Script | Call | Figures |
 |---|---|---|
 | tones.py | `tones.py FILE --input COL --output COL --strobe COL --tones F1,F2,... [--skip N] [--count M]` | passband_db, f3db_mhz |
-| settle.py | `settle.py FILE --signal COL --phase COL [--after T] [--tol V]` | settle_ns |
+| settle.py | `settle.py FILE --signal COL --phase COL [--after T] [--guard T] [--tol V]` | settle_ns |
 | loopgain.py | `loopgain.py FILE [FILE ...]` | pm_deg, fc_mhz, gm_db |
 | noise.py | `noise.py [--psd FILE@GAIN ...] [--ktc CAP@GAIN ...] [--temp CELSIUS]` | noise_uv |
 
@@ -21,7 +21,7 @@ The output is sampled where the strobe falls through the middle of its swing (th
 
 ### Settling
 
-The window opens at the first rising crossing of the phase column through its mid-swing at or after `--after` (0 by default) and closes at the next falling crossing. The final value is the signal at the close. settle_ns runs from the opening to the instant the signal last enters the band of the final value plus or minus `--tol` (0.5 mV by default). A signal that stays within the band over the whole window is not a step, and the script fails on it.
+The window opens at the first rising crossing of the phase column through its mid-swing at or after `--after` (0 by default) and closes `--guard` seconds (0 by default) before the next falling crossing. The final value is the signal at the close. A guard keeps the kick of the opening switches, which starts before the phase reaches its middle, out of the final value. settle_ns runs from the opening to the instant the signal last enters the band of the final value plus or minus `--tol` (0.5 mV by default). A signal that stays within the band over the whole window is not a step, and the script fails on it.
 
 ### Loop gain
 
