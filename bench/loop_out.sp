@@ -2,10 +2,7 @@ output integrator loop gain, switches held in each phase
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 .param phase=1 level=0.70
 
-.include ../ip/ota.spice
-.include ../ip/bias.spice
-.include ../ip/tgate.spice
-.include ../ip/caps.spice
+.include ../ip/digbiquad.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -39,32 +36,8 @@ xota vdd 0 vcm vg2 break vbt vbp vbn vcasn vcg ota
 vinject break vout dc 0 ac 1
 iinject 0 break dc 0 ac 0
 
-* int1's virtual ground is taken as vcm
-xcaps 0 vcm v1 vg2 vout r1 c1b r2 c2b r1 c3b r2 c4b caps
-
-* signal-side switches
-xc1_p1a vdd 0 vsg c1b p1 p1b tgate
-xc1_p1b vdd 0 vsg c1b p1 p1b tgate
-xc1_p2a vdd 0 vin c1b p2 p2b tgate
-xc1_p2b vdd 0 vin c1b p2 p2b tgate
-xc2_p1a vdd 0 v1 c2b p1 p1b tgate
-xc2_p1b vdd 0 v1 c2b p1 p1b tgate
-xc2_p2a vdd 0 vsg c2b p2 p2b tgate
-xc2_p2b vdd 0 vsg c2b p2 p2b tgate
-xc3_p1a vdd 0 vout c3b p1 p1b tgate
-xc3_p1b vdd 0 vout c3b p1 p1b tgate
-xc3_p2a vdd 0 vsg c3b p2 p2b tgate
-xc3_p2b vdd 0 vsg c3b p2 p2b tgate
-xc4_p1a vdd 0 vout c4b p1 p1b tgate
-xc4_p1b vdd 0 vout c4b p1 p1b tgate
-xc4_p2a vdd 0 vsg c4b p2 p2b tgate
-xc4_p2b vdd 0 vsg c4b p2 p2b tgate
-
-* plate-side switches
-xr1_p1 vdd 0 vcm r1 p1 p1b tgate
-xr1_p2 vdd 0 r1 vcm p2 p2b tgate
-xr2_p1 vdd 0 r2 vg2 p1 p1b tgate
-xr2_p2 vdd 0 vcm r2 p2 p2b tgate
+* int1's virtual ground is taken as vcm; early phases held with the delayed ones
+xnet vdd 0 vsg vcm vin vout v1 vcm vg2 p1 p1b p1 p1b p2 p2b p2 p2b network
 
 * adc sampling input
 xadc_a vdd 0 vout sample p1 p1b tgate

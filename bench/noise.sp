@@ -1,46 +1,19 @@
 digbiquad noise: .noise of each integrator held in the phase it samples in
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 
-.include ../ip/ota.spice
-.include ../ip/bias.spice
-.include ../ip/tgate.spice
-.include ../ip/caps.spice
+.include ../ip/digbiquad.spice
 .include adc.spice
 
 * int2 integrating in p1, with vg1 held at vcm
 .subckt int2_p1 vdd vss vsg vcm v1 vout servo vbt vbp vbn vcasn vcg
 xota vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg ota
-xcaps vss vcm v1 vg2 vout r1 left1 r2 left2 r1 left3 r2 left4 caps
+xnet vdd vss vsg vcm vsg vout v1 vcm vg2 vdd vss vdd vss vss vdd vss vdd network
 
 * the virtual ground has no dc path, so it gets 1 gohm to a 2 vcm - vsg source and 1 gohm from the
 * output. that holds the output at vsg at dc and acts below 100 hz, under the band integrated.
 * the servo is not part of the filter, so its resistors are made silent.
 rset servo vg2 1g noisy=0
 rfeedback vout vg2 1g noisy=0
-
-* C2 from v1, C4 from vout, shared plate into vg2
-xs2i0 vdd vss v1 left2 vdd vss tgate
-xs2i1 vdd vss v1 left2 vdd vss tgate
-xs2s0 vdd vss vsg left2 vss vdd tgate
-xs2s1 vdd vss vsg left2 vss vdd tgate
-xs4o0 vdd vss vout left4 vdd vss tgate
-xs4o1 vdd vss vout left4 vdd vss tgate
-xs4s0 vdd vss vsg left4 vss vdd tgate
-xs4s1 vdd vss vsg left4 vss vdd tgate
-xr2g vdd vss r2 vg2 vdd vss tgate
-xr2c vdd vss vcm r2 vss vdd tgate
-
-* C3 sampling vout against vcm, C1 reset
-xs3o0 vdd vss vout left3 vdd vss tgate
-xs3o1 vdd vss vout left3 vdd vss tgate
-xs3s0 vdd vss vsg left3 vss vdd tgate
-xs3s1 vdd vss vsg left3 vss vdd tgate
-xs1s0 vdd vss vsg left1 vdd vss tgate
-xs1s1 vdd vss vsg left1 vdd vss tgate
-xs1i0 vdd vss vsg left1 vss vdd tgate
-xs1i1 vdd vss vsg left1 vss vdd tgate
-xr1c vdd vss vcm r1 vdd vss tgate
-xr1g vdd vss r1 vcm vss vdd tgate
 
 * adc tracking
 xadc vdd vss vout vsg vdd vss sample adc
@@ -49,35 +22,11 @@ xadc vdd vss vout vsg vdd vss sample adc
 * int1 integrating in p2, with vg2 held at vcm and vout at vsg
 .subckt int1_p2 vdd vss vsg vcm vin v1 servo vbt vbp vbn vcasn vcg
 xota vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
-xcaps vss vg1 v1 vcm vsg r1 left1 r2 left2 r1 left3 r2 left4 caps
+xnet vdd vss vsg vcm vin vsg v1 vg1 vcm vss vdd vss vdd vdd vss vdd vss network
 
 * output servo as in int2_p1
 rset servo vg1 1g noisy=0
 rfeedback v1 vg1 1g noisy=0
-
-* C1 from vin, C3 from vsg, shared plate into vg1
-xs1s0 vdd vss vsg left1 vss vdd tgate
-xs1s1 vdd vss vsg left1 vss vdd tgate
-xs1i0 vdd vss vin left1 vdd vss tgate
-xs1i1 vdd vss vin left1 vdd vss tgate
-xs3o0 vdd vss vsg left3 vss vdd tgate
-xs3o1 vdd vss vsg left3 vss vdd tgate
-xs3s0 vdd vss vsg left3 vdd vss tgate
-xs3s1 vdd vss vsg left3 vdd vss tgate
-xr1c vdd vss vcm r1 vss vdd tgate
-xr1g vdd vss r1 vg1 vdd vss tgate
-
-* C2 reset, its open switches loading v1, and C4 reset
-xs2i0 vdd vss v1 left2 vss vdd tgate
-xs2i1 vdd vss v1 left2 vss vdd tgate
-xs2s0 vdd vss vsg left2 vdd vss tgate
-xs2s1 vdd vss vsg left2 vdd vss tgate
-xs4o0 vdd vss vsg left4 vss vdd tgate
-xs4o1 vdd vss vsg left4 vss vdd tgate
-xs4s0 vdd vss vsg left4 vdd vss tgate
-xs4s1 vdd vss vsg left4 vdd vss tgate
-xr2g vdd vss r2 vcm vss vdd tgate
-xr2c vdd vss vcm r2 vdd vss tgate
 .ends int1_p2
 
 * supply and references

@@ -3,6 +3,7 @@
 .include ota.spice
 .include tgate.spice
 .include caps.spice
+.include nswitch.spice
 
 .subckt digbiquad vdd vss clk iref vsg vcm vin vout trk trkb
 xbias vdd vss iref vbt vbp vbn vcasn vcg bias
@@ -26,7 +27,10 @@ cw_p2eb p2eb vss 20f
 xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
 * int2: integrates in p1, holds in p2
 xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg ota
+xnet vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb network
+.ends biquad
 
+.subckt network vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb
 * C1 and C3 share the plate node r1, C2 and C4 share r2
 xcaps vss vg1 v1 vg2 vout r1 left1 r2 left2 r1 left3 r2 left4 caps
 
@@ -55,8 +59,9 @@ xs4s0 vdd vss vsg left4 p2 p2b tgate
 xs4s1 vdd vss vsg left4 p2 p2b tgate
 
 * plate switches open on the early phases
-xr1c vdd vss vcm r1 p1e p1eb tgate
-xr1g vdd vss r1 vg1 p2e p2eb tgate
+* int1's plate switches are small nmos ones, because their charge sets the output offset
+xr1c vss vcm r1 p1e nswitch
+xr1g vss r1 vg1 p2e nswitch
 xr2g vdd vss r2 vg2 p1e p1eb tgate
 xr2c vdd vss vcm r2 p2e p2eb tgate
 
@@ -73,4 +78,4 @@ cw_left3 left3 vss 5f
 cw_left4 left4 vss 5f
 cw_vsg vsg vss 30f
 cw_vcm vcm vss 20f
-.ends biquad
+.ends network

@@ -65,9 +65,10 @@ The ADC's sampling switch must stay under 1 kOhm over 0.3 to 1.1 V at every corn
 | bias | ip/bias.spice | vdd vss iref vbt vbp vbn vcasn vcg |
 | clkgen | ip/clkgen.spice | vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb |
 | tgate | ip/tgate.spice | vdd vss a b en enb (a is the driven terminal) |
+| nswitch | ip/nswitch.spice | vss a b en (int1's plate switches, both ends near vcm) |
 | caps | ip/caps.spice | vss and the top (t) and bottom (b) plates of CA, CB, C1 to C4 |
 
-`ip/digbiquad.spice` holds the top level and the switched-capacitor core (`biquad`). `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
+`ip/digbiquad.spice` holds the top level, the two integrators (`biquad`) and their capacitors and switches (`network`), which the integrator benches share. `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
 
 ## Set-up and use
 
