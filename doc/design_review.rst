@@ -48,10 +48,10 @@ The plan was reviewed before design work began, by reading and hand calculation 
      - At least 54 dB at 0.3 and 1.1 V at the hot corners, with M6's saturation voltage at most 0.12 V at 125 C.
      - ota_ac prints gain_low_db and gain_high_db; the thd row once the model is built
    * - 8
-     - At power-up vdd, vsg and vcm are present while clk is static. Leakage can ramp an integrator output to a rail, and the well-tied gates then forward-bias their body junctions into the substrate and deep n-well (a latch-up risk the MOS models do not show).
+     - At power-up vdd, vsg and vcm are present while clk is static. Leakage can ramp an integrator output to a rail, and gates whose wells follow their driven terminal then forward-bias their body junctions. The static bench reproduced it with the first switches: 612 uA drawn from vsg, and the outputs clamped at 1.54 V.
      - serious
-     - Not fixed yet. The fix is to switch each well to its driven terminal only while the gate is on, and to the rail while it is off. A static-clock run with the outputs at each rail must show it.
-     - pending row static_clock_wells
+     - Each tgate ties its wells to the driven terminal only while it is on, and to vdd and vss while it is off. The plate switches, whose ends both sit near vcm, are NMOS with their bodies on vss. The same run now draws 1.7 nA at tt and 4 uA of off-switch leakage at ff_hot.
+     - static bench (static_leak, every corner)
    * - 9
      - The port table offered trk and trkb for the ADC's sampling switch without saying that the benches assume a well-tied gate of at most 1 kOhm and a sample capacitor reset to vsg. A gate with its bulks at the rails cannot acquire a 0.95 V output at the slow cold corner.
      - moderate

@@ -39,8 +39,8 @@ Switches
 Offset from the plate switches' charge
   With 10/20 um transmission gates on int1's plate node, the channel charge released into int1's virtual ground shifted the output by -17.9 mV at tt, with vin at vsg and no mismatch. Both ends of those switches sit near vcm, so they are now 2/0.15 um NMOS switches (cell nswitch), and the same run reads +2.5 mV. int2's plate switches stay transmission gates, because int1 integrates away int2's errors at DC.
 
-Low gain at 0.3 V out, hot corners
-  The off switches on the vsg side have their wells tied to vsg. With vout at 0.3 V their body junctions are forward-biased by 0.4 V and load the output at 125 C, so the OTA's gain at 0.3 V out is 51.5 dB at ff_hot against a 54 dB target. Removing those gates raised it by 7 to 10 dB in a trial. Switching each well to the rail while its gate is off would mend both this and the static-clock case of the design review.
+Body junctions forward-biased by a static clock
+  The first tgate tied its wells to the driven terminal at all times. With the clock held and the outputs driven to a rail by leakage, the open gates' junctions conducted 612 uA from vsg at tt and clamped the outputs at 1.54 V. The same junctions, biased by 0.4 V at 0.3 V out, loaded the output at 125 C and cut the OTA's gain at 0.3 V out to 51.5 dB at ff_hot. The wells now follow the driven terminal only while the gate is on and sit at the rails while it is off, and the plate switches are NMOS with their bodies on vss. The static run now reads 1.7 nA at tt.
 
 Benches
 -------

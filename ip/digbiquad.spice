@@ -59,11 +59,19 @@ xs4s0 vdd vss vsg left4 p2 p2b tgate
 xs4s1 vdd vss vsg left4 p2 p2b tgate
 
 * plate switches open on the early phases
-* int1's plate switches are small nmos ones, because their charge sets the output offset
+* both ends of the plate switches sit near vcm, so they are nmos with their bodies on vss.
+* int1's are a single small device, because their charge sets the output offset. int2's are
+* four in parallel, because they sit inside int2's loop in p1, and int1 removes their charge at dc.
 xr1c vss vcm r1 p1e nswitch
 xr1g vss r1 vg1 p2e nswitch
-xr2g vdd vss r2 vg2 p1e p1eb tgate
-xr2c vdd vss vcm r2 p2e p2eb tgate
+xr2g0 vss r2 vg2 p1e nswitch
+xr2g1 vss r2 vg2 p1e nswitch
+xr2g2 vss r2 vg2 p1e nswitch
+xr2g3 vss r2 vg2 p1e nswitch
+xr2c0 vss vcm r2 p2e nswitch
+xr2c1 vss vcm r2 p2e nswitch
+xr2c2 vss vcm r2 p2e nswitch
+xr2c3 vss vcm r2 p2e nswitch
 
 * estimated wire loads
 cw_vg1 vg1 vss 4f

@@ -38,7 +38,7 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | THD, 0.8 Vpp at 200 kHz, model | not built | -60 dB max | | model |
 | Model -3 dB error | not built | ±3 % | | model |
 
-The offset and noise rows are not met, and the model rows have no model yet. They stand in `signoff/pending` with their reasons. The rows of the project's own are the clock's non-overlap gap (at least 0.5 ns; 1.25 ns at ff_cold) and the on-resistance of a signal-side switch over 0.3 to 1.1 V (at most 1 kOhm; 985 Ohm at ss_cold).
+The offset and noise rows are not met, and the model rows have no model yet. They stand in `signoff/pending` with their reasons. The rows of the project's own are the clock's non-overlap gap (at least 0.5 ns), the on-resistance of a signal-side switch over 0.3 to 1.1 V (at most 1 kOhm), and the current drawn from the references with the clock held and both outputs at a rail (at most 10 uA).
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin printed beside it is at least 12.9 dB (loop_out) and 10.1 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis.
 
@@ -105,6 +105,7 @@ Every bench is a plain ngspice deck in `bench/` and instantiates the real cells.
 | noise | .noise of each held integrator and kT/C | 1.8 s |
 | switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 1.3 s |
 | clkgen | clock generator with its switch loads | 10.5 s |
+| static | whole filter with the clock held, outputs driven to each rail | 20 s |
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor. The faults check applies it to a copy and requires the pm_out row to fail.
 
