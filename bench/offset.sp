@@ -1,4 +1,4 @@
-digbiquad offset: vin at the signal ground, one mismatch sample a run
+digbiquad offset: vin at the signal ground, one mismatch sample a run, 50 cycles
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 
 .include ../ip/digbiquad.spice
@@ -23,7 +23,7 @@ rin vsgs vin 100
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb smp adc
 
-.tran 0.5n {30/fclk} 0 0.5n
+.tran 0.5n {50/fclk} 0 0.5n
 * the sample the ADC takes at the last falling edge of trk
 .meas tran sample find v(smp) when v(trk)={vdd/2} fall=last
 .meas tran offset_mv param='(sample-vsg)*1e3'
