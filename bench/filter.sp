@@ -32,14 +32,14 @@ rin vins vin 100
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb smp adc
 
-* 20 cycles to settle, then 200 samples
+* 60 cycles for the filtered bias lines to settle after start-up, then 200 samples
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vins) v(vsgs) v(smp) v(trk) v(vdd) i(vdd)
-tran 0.2n 22.1u 0 0.2n
-meas tran ivdd avg i(vdd) from=2u to=22u
-meas tran vsupply avg v(vdd) from=2u to=22u
+tran 0.2n 26.1u 0 0.2n
+meas tran ivdd avg i(vdd) from=6u to=26u
+meas tran vsupply avg v(vdd) from=6u to=26u
 let power_mw = -ivdd*vsupply*1e3
 print power_mw
 let input = v(vins) - v(vsgs)

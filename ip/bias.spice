@@ -2,14 +2,14 @@
 
 * reference diode and its mirrors
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long unit for mirror accuracy
-xnp vbpd iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units, 40 ua into the vbp diode
+xnp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units, 40 ua into the vbp diode
 xnt vbt iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 ua through the tail replica
 
 * vbp diode and its sources
-xpb vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight 4/2 um units of 5 ua, the unit of xm7 and xm10
-xpn vbnd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 40 ua
-xpcg vcgd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
-xpcas vcasn vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
+xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight 4/2 um units of 5 ua, the unit of xm7 and xm10
+xpn vbnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 40 ua
+xpcg vcgd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
+xpcas vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
 
 * tail replica
 * the replica input device has its gate on vss and a strong overdrive, so its source sits near the
@@ -32,11 +32,12 @@ xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2
 * line filters
 * the filter devices carry no dc current, so each line sits at its diode. each line settles in well
 * under a microsecond: a slower one keeps the kick it takes while the integrators start up, and
-* shifts the ota's currents, and so its offset, for many microseconds.
-xrbp vbpd vdd vbp vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ triode resistor, short because xm7's gate-drain capacitance couples the output into vbp
+* shifts the ota's currents, and so its offset, for many microseconds. vbp has no resistor, because
+* xm7's gate-drain capacitance couples the output into that line, and at 1.1 v out and 125 c the
+* coupling reached xm10 as positive feedback near 30 khz. xm10 has a filter of its own in the ota.
 xrbn vbnd vdd vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode resistor
 xrcg vcgd vss vcg vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos, because vcg sits near 1.1 v where an nmos with its gate on vdd is off
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf, bottom plate on the supply the line is referred to
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf decoupling, bottom plate on the supply the line is referred to
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf, kt/c of the line reaches the ota through gm9
 xccg vcg vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf
 xcbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, against the replica's noise in the tail
@@ -47,7 +48,6 @@ cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
 cw_vcasn vcasn vss 20f
 cw_vcg vcg vss 20f
-cw_vbpd vbpd vss 10f
 cw_vbnd vbnd vss 10f
 cw_vcgd vcgd vss 10f
 .ends bias
