@@ -28,10 +28,26 @@ Weakly damped hold phase
   With 80 uA in xm8, int1's hold phase (feedback factor near 1, light load) had a pole pair near 550 MHz and a gain margin of only 7.8 dB. xm8 now carries 120 uA at L = 0.15 um, and the tail was raised to 105 uA to keep the bandwidth.
 
 Systematic offset from the pair's drains
-  Unequal drain voltages on the input pair gave -2.6 mV of systematic offset. xm3 and xm4 are now 24/0.75 um, so their gate voltage matches xm6's.
+  Unequal drain voltages on the input pair gave -2.6 mV of systematic offset. xm3 and xm4 were made 24/0.75 um, so their gate voltage matched xm6's. The low-noise mirror that replaced them (28/2 um) sits at 0.89 V against xm6's 0.68 V, so about -4 mV of systematic offset is back at tt. The output doubles it, and the offset row still holds with a mean of +7 mV.
 
-Noise four times the limit
-  The first OTA and bias gave an estimated 742 uV of output noise at tt against 250 uV. About 450 uV comes from the bias lines, whose small diodes are mirrored 12, 24 and 60 times into xm9, xm10 and xm7 without decoupling, and about 320 uV from the OTA, where xm9, xm10 and the mirror have a transconductance close to the input pair's. The noise row stays pending until this is mended.
+Noise three times the limit
+  The first OTA and bias gave an estimated 742 uV of output noise at tt against 250 uV. About 450 uV came from the bias lines, whose small diodes were mirrored 12, 24 and 60 times into xm9, xm10 and xm7 without decoupling, and about 320 uV from the OTA, where xm9, xm10 and the mirror had a transconductance close to the input pair's. The attempts, with the estimate at tt unless another corner is named:
+
+  1. 4 pF on vbn, vcg and vbp, no resistor: about 538 uV.
+  2. Ideal resistors of 0.1 to 10 MOhm with those capacitors, as an experiment: 470 to 480 uV.
+  3. Tail 150 uA, Cc 1.57 pF, 180 uA in the buffer branch, and 0.42/20 um NMOS line filters: about 308 uV. The operating point failed at ss_hot with those filter devices, and a filter on the whole vbp line bent the loop phase through -180 degrees near 180 kHz.
+  4. Tail 200 uA, branch 160 uA, Cc 3.2 pF: about 255 uV, with settling at ss_hot at 39.3 ns.
+  5. Tail 300 uA, branch 240 uA, Cc 3.9 pF, long 4 um units for xm9, the mirror and the bias: 275 uV at ff_hot, and the gain at 0.3 V out fell to 49.5 dB at ff_hot, because the pair's 0.25 um length left too little output resistance.
+  6. Tail 375 uA, branch 320 uA, Cc 5 pF, a 0.35 um pair, wide cascodes and RC-filtered bias lines: 201 uV at tt and 239 uV at ff_hot, with every other row met. The power at tt rose from 2.0 to 4.1 mW, and the loaded unity-gain bandwidth at ss_hot fell to 65 MHz, so the stretch row for it is no longer met.
+
+Bias lines holding their start-up kick
+  The line filters of the sixth attempt used 0.6/20 um devices, and an NMOS with its gate on vdd that was off at vcg's 1.1 V. While the integrators started up, vbn rose 37 mV and vcg 96 mV above their diodes and returned only over many microseconds, which raised xm9's current by about 77 uA. The OTA's input offset became +19 mV, and the offset bench read a mean of -41 mV. The filters are now 1/1 um triode devices, a PMOS for vcg, with 7.2 pF, and the offset bench runs 50 cycles. The noise at ff_hot rose from 239 to 248 uV, and the mean offset is now within 10 mV.
+
+Positive feedback through vbp at 1.1 V out
+  With the vbp line filtered, xm7's gate-drain capacitance coupled the output into vbp, and from there into xm10's gate. At ss_hot with the output at 1.10 V in p1, the loop gain rose through a right-half-plane pole pair near 30 kHz, so its phase crossed -180 degrees at 52 dB of gain. vbp now comes straight from its diode with 7.2 pF of decoupling, xm10 keeps its own 0.6/20 um filter, and the gain margin there is 26 dB.
+
+Passband read during start-up
+  The filtered bias lines take about 5 us to settle after start-up. The filter bench's record began after 20 cycles, so the drift leaked into the 100 kHz fit and the passband gain read -0.43 dB at ss_cold and +0.31 dB at ff_hot. The record now begins after 60 cycles, and the same runs read within 0.08 dB.
 
 Switches
 --------

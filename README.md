@@ -20,27 +20,35 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C), taken from the schematic with junction areas and estimated wire loads, in one `signoff run signoff/digbiquad.toml` of the committed design.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C), from the schematic with junction areas and estimated wire loads, in one `signoff run signoff/digbiquad.toml` of the committed design.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
-| Passband gain, 100 kHz, typical | +0.03 dB | ±0.3 dB | tt | filter |
-| Passband gain, 100 kHz | -0.08 dB | ±0.3 dB | ff_cold | filter |
-| -3 dB frequency | 0.998 to 1.005 MHz | 0.94 to 1.06 MHz | ff_hot, ff_cold | filter |
-| Supply power, typical | 2.22 mW | 5.4 mW | tt | filter |
-| OTA DC gain at 0.70 V out | 62.9 dB | 60 dB min | ff_hot | ota_ac |
-| OTA unity-gain bandwidth, p1 load (stretch) | 105 MHz | 100 MHz min | ss_hot | ota_ac |
-| Phase margin, output integrator | 65.3 deg | 60 deg min | ff_cold | loop_out |
-| Phase margin, input integrator | 72.9 deg | 60 deg min | ff_cold | loop_in |
-| Settling to 0.1 % of a 0.5 V step | 22.2 ns | 40 ns max | ff_hot | settle |
-| Output offset, mean and 3 sigma of 30 samples | -59.8 mV | ±20 mV | tt | offset |
-| Integrated output noise (estimate) | 882 uV | 250 uV max | ff_hot | noise |
+| Passband gain, 100 kHz, typical | +0.04 dB | ±0.3 dB | tt | filter |
+| Passband gain, 100 kHz | +0.08 dB | ±0.3 dB | ss_cold | filter |
+| -3 dB frequency | 0.991 to 1.000 MHz | 0.94 to 1.06 MHz | ss_cold | filter |
+| Supply power, typical | 4.10 mW | 5.4 mW | tt | filter |
+| OTA DC gain at 0.70 V out | 71.4 dB | 60 dB min | ff_hot | ota_ac |
+| Phase margin, output integrator | 76.2 deg | 60 deg min | ff_hot | loop_out |
+| Phase margin, input integrator | 76.8 deg | 60 deg min | ff_hot | loop_in |
+| Settling to 0.1 % of a 0.5 V step | 34.3 ns | 40 ns max | tt | settle |
+| Output offset, mean ± 3 sigma of 30 samples | -1.3 to +15.4 mV | ±20 mV | tt | offset |
+| Integrated output noise (estimate) | 249 uV | 250 uV max | ff_hot | noise |
+| OTA unity-gain bandwidth, p1 load (stretch) | 65 MHz | 100 MHz min | ss_hot | ota_ac |
 | THD, 0.8 Vpp at 200 kHz, model | not built | -60 dB max | | model |
 | Model -3 dB error | not built | ±3 % | | model |
 
-The offset and noise rows are not met, and the model rows have no model yet. They stand in `signoff/pending` with their reasons. The rows of the project's own are the clock's non-overlap gap (at least 0.5 ns), the on-resistance of a signal-side switch over 0.3 to 1.1 V (at most 1 kOhm), and the current drawn from the references with the clock held and both outputs at a rail (at most 10 uA).
+Every binding row on transistors is met. The model rows have no model yet and stand in `signoff/pending`. The stretch row for the unity-gain bandwidth is not met: the 5 pF compensation capacitor that the noise row needs would take about 1.5 times the input pair's current to reach 100 MHz at ss_hot, which the power limit does not leave.
 
-Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin printed beside it is at least 12.9 dB (loop_out) and 10.1 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis.
+| Row of the project's own | Result | Limit | Worst at |
+|---|---|---|---|
+| Non-overlap gap of the two phases | 1.24 ns | 0.5 ns min | ff_cold |
+| On-resistance of a signal-side switch, 0.3 to 1.1 V | 985 Ohm | 1 kOhm max | ss_cold |
+| Reference current with the clock held and the outputs at a rail | 4.0 uA | 10 uA max | ff_hot |
+
+Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin beside it is at least 25.0 dB (loop_out) and 25.6 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. It has less than 1 % of margin at ff_hot.
+
+The filtered bias lines settle about 5 us after power-up, so the filter and offset benches wait 60 and 50 clock cycles before they measure.
 
 ## Ports
 
@@ -65,7 +73,7 @@ The ADC's sampling switch must stay under 1 kOhm over 0.3 to 1.1 V at every corn
 | bias | ip/bias.spice | vdd vss iref vbt vbp vbn vcasn vcg |
 | clkgen | ip/clkgen.spice | vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb |
 | tgate | ip/tgate.spice | vdd vss a b en enb (a is the driven terminal) |
-| nswitch | ip/nswitch.spice | vss a b en (int1's plate switches, both ends near vcm) |
+| nswitch | ip/nswitch.spice | vss a b en (plate switches, both ends near vcm) |
 | caps | ip/caps.spice | vss and the top (t) and bottom (b) plates of CA, CB, C1 to C4 |
 
 `ip/digbiquad.spice` holds the top level, the two integrators (`biquad`) and their capacitors and switches (`network`), which the integrator benches share. `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
@@ -96,16 +104,18 @@ Every bench is a plain ngspice deck in `bench/` and instantiates the real cells.
 
 | Bench | What it runs | CPU time at tt (one signoff sim run) |
 |---|---|---|
-| filter | whole filter, eight summed coherent tones, 200 samples after 20 cycles | 153 s |
-| offset | whole filter with vin at vsg, 30 cycles, one mismatch sample a run | 14 s a sample |
-| settle | both integrators, clock and ADC, a 0.5 V step of vout in p1 | 73 s |
-| ota_ac | bias and OTA open loop with int2's p1 load | 1.7 s |
-| loop_out | int2 held in each phase, Tian's double injection, four output levels | 3.6 s |
-| loop_in | int1 the same way, with C2 into int2 | 4.1 s |
-| noise | .noise of each held integrator and kT/C | 1.8 s |
-| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 1.3 s |
-| clkgen | clock generator with its switch loads | 10.5 s |
-| static | whole filter with the clock held, outputs driven to each rail | 20 s |
+| filter | whole filter, eight summed coherent tones, 200 samples after 60 cycles | 377 s |
+| offset | whole filter with vin at vsg, 50 cycles, one mismatch sample a run | 46 s a sample |
+| settle | both integrators, clock and ADC, a 0.5 V step of vout in p1 | 164 s |
+| ota_ac | bias and OTA open loop with int2's p1 load | 2.6 s |
+| loop_out | int2 held in each phase, Tian's double injection, four output levels | 6.7 s |
+| loop_in | int1 the same way, with C2 into int2 | 8.1 s |
+| noise | .noise of each held integrator and kT/C | 3.5 s |
+| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 1.8 s |
+| clkgen | clock generator with its switch loads | 37 s |
+| static | whole filter with the clock held, outputs driven to each rail | 8.6 s |
+
+A whole `signoff run` of the configuration, with the offset bench's 30 samples and the planted fault, took 11 minutes on 8 cores.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor. The faults check applies it to a copy and requires the pm_out row to fail.
 
