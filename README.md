@@ -16,7 +16,7 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. Nothing is drawn yet, so every figure below comes from the schematic.
 
 ## Results
 
