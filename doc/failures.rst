@@ -22,10 +22,10 @@ Gain read with the loop closed
   The first ota_ac bench ended the integrator capacitors on inn, so the reading included the common-mode gain (87 to 106 dB read, about 65 dB true). The feedback capacitors now end on a node of their own and a 1 uF servo capacitor grounds inn.
 
 Low gain at the hot corners
-  xm6 at 100/0.5 um reached a saturation voltage of 0.148 V at 125 C, and the gain fell to 61 dB at 0.70 V and 48 dB at 0.3 V. xm6 is now 160/0.4 um, and the vbp family (xm7, xm10) has L = 1 um.
+  xm6 at 100/0.5 um reached a saturation voltage of 0.148 V at 125 C, and the gain fell to 61 dB at 0.70 V and 48 dB at 0.3 V. xm6 became 160/0.4 um and the vbp family (xm7, xm10) L = 1 um. The low-noise OTA that followed has xm6 at 160/0.5 um and the vbp family at L = 2 um, with 71.4 dB at ff_hot.
 
 Weakly damped hold phase
-  With 80 uA in xm8, int1's hold phase (feedback factor near 1, light load) had a pole pair near 550 MHz and a gain margin of only 7.8 dB. xm8 now carries 120 uA at L = 0.15 um, and the tail was raised to 105 uA to keep the bandwidth.
+  With 80 uA in xm8, int1's hold phase (feedback factor near 1, light load) had a pole pair near 550 MHz and a gain margin of only 7.8 dB. xm8 was raised to 120 uA at L = 0.15 um, and the tail to 105 uA to keep the bandwidth. The low-noise OTA that followed carries 320 uA in xm8 against a 375 uA tail, and its gain margin is at least 25 dB.
 
 Systematic offset from the pair's drains
   Unequal drain voltages on the input pair gave -2.6 mV of systematic offset. xm3 and xm4 were made 24/0.75 um, so their gate voltage matched xm6's. The low-noise mirror that replaced them (28/2 um) sits at 0.89 V against xm6's 0.68 V, so about -4 mV of systematic offset is back at tt. The output doubles it, and the offset row still holds with a mean of +7 mV.
@@ -44,7 +44,10 @@ Bias lines holding their start-up kick
   The line filters of the sixth attempt used 0.6/20 um devices, and an NMOS with its gate on vdd that was off at vcg's 1.1 V. While the integrators started up, vbn rose 37 mV and vcg 96 mV above their diodes and returned only over many microseconds, which raised xm9's current by about 77 uA. The OTA's input offset became +19 mV, and the offset bench read a mean of -41 mV. The filters are now 1/1 um triode devices, a PMOS for vcg, with 7.2 pF, and the offset bench runs 50 cycles. The noise at ff_hot rose from 239 to 248 uV, and the mean offset is now within 10 mV.
 
 Positive feedback through vbp at 1.1 V out
-  With the vbp line filtered, xm7's gate-drain capacitance coupled the output into vbp, and from there into xm10's gate. At ss_hot with the output at 1.10 V in p1, the loop gain rose through a right-half-plane pole pair near 30 kHz, so its phase crossed -180 degrees at 52 dB of gain. vbp now comes straight from its diode with 7.2 pF of decoupling, xm10 keeps its own 0.6/20 um filter, and the gain margin there is 26 dB.
+  With the vbp line filtered, xm7's gate-drain capacitance coupled the output into vbp, and from there into xm10's gate. At ss_hot with the output at 1.10 V in p1, the loop gain rose through a right-half-plane pole pair near 30 kHz, so its phase crossed -180 degrees at 52 dB of gain. vbp now comes straight from its diode with 7.2 pF of decoupling, xm10 keeps a filter of its own, and the gain margin there is 26 dB.
+
+Filter of xm10 longer than it needed to be
+  xm10's filter resistor was 0.6/20 um, chosen while the vbp line itself was filtered and the output still reached xm10 through it. Once vbp came straight from its diode, the same lengths were run again: with 0.5, 1, 2, 5 and 20 um the loop margins at ss_hot were within 0.02 degrees of each other, and the noise at ff_hot read 248.2, 245.0, 243.3, 244.4 and 248.6 uV. The resistor is now 0.6/2 um.
 
 Passband read during start-up
   The filtered bias lines take about 5 us to settle after start-up. The filter bench's record began after 20 cycles, so the drift leaked into the 100 kHz fit and the passband gain read -0.43 dB at ss_cold and +0.31 dB at ff_hot. The record now begins after 60 cycles, and the same runs read within 0.08 dB.

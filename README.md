@@ -20,20 +20,20 @@ Every block is a SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C), from the schematic with junction areas and estimated wire loads, in one `signoff run signoff/digbiquad.toml` of the committed design.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C), from the schematic with junction areas and estimated wire loads. They come from the `signoff run signoff/digbiquad.toml` of 2026-12-25 on the design with xm10's 0.6/2 um filter resistor, in 7.5 minutes on 8 cores; a `make test` on a clean clone repeats it.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
 | Passband gain, 100 kHz, typical | +0.04 dB | ±0.3 dB | tt | filter |
 | Passband gain, 100 kHz | +0.08 dB | ±0.3 dB | ss_cold | filter |
-| -3 dB frequency | 0.991 to 1.000 MHz | 0.94 to 1.06 MHz | ss_cold | filter |
+| -3 dB frequency | 0.992 to 1.001 MHz | 0.94 to 1.06 MHz | ss_cold | filter |
 | Supply power, typical | 4.10 mW | 5.4 mW | tt | filter |
 | OTA DC gain at 0.70 V out | 71.4 dB | 60 dB min | ff_hot | ota_ac |
 | Phase margin, output integrator | 76.2 deg | 60 deg min | ff_hot | loop_out |
 | Phase margin, input integrator | 76.8 deg | 60 deg min | ff_hot | loop_in |
-| Settling to 0.1 % of a 0.5 V step | 34.3 ns | 40 ns max | tt | settle |
-| Output offset, mean ± 3 sigma of 30 samples | -1.3 to +15.4 mV | ±20 mV | tt | offset |
-| Integrated output noise (estimate) | 249 uV | 250 uV max | ff_hot | noise |
+| Settling to 0.1 % of a 0.5 V step | 34.2 ns | 40 ns max | tt | settle |
+| Output offset, mean ± 3 sigma of 30 samples | -1.3 to +15.5 mV | ±20 mV | tt | offset |
+| Integrated output noise (estimate) | 243 uV | 250 uV max | ff_hot | noise |
 | OTA unity-gain bandwidth, p1 load (stretch) | 65 MHz | 100 MHz min | ss_hot | ota_ac |
 | THD, 0.8 Vpp at 200 kHz, model | not built | -60 dB max | | model |
 | Model -3 dB error | not built | ±3 % | | model |
@@ -46,7 +46,7 @@ Every binding row on transistors is met. The model rows have no model yet and st
 | On-resistance of a signal-side switch, 0.3 to 1.1 V | 985 Ohm | 1 kOhm max | ss_cold |
 | Reference current with the clock held and the outputs at a rail | 4.0 uA | 10 uA max | ff_hot |
 
-Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin beside it is at least 25.0 dB (loop_out) and 25.6 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. It has less than 1 % of margin at ff_hot.
+Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin beside it is at least 25.0 dB (loop_out) and 25.6 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. It has less than 3 % of margin at ff_hot.
 
 The filtered bias lines settle about 5 us after power-up, so the filter and offset benches wait 60 and 50 clock cycles before they measure.
 
@@ -115,7 +115,7 @@ Every bench is a plain ngspice deck in `bench/` and instantiates the real cells.
 | clkgen | clock generator with its switch loads | 37 s |
 | static | whole filter with the clock held, outputs driven to each rail | 8.6 s |
 
-A whole `signoff run` of the configuration, with the offset bench's 30 samples and the planted fault, took 11 minutes on 8 cores.
+A whole `signoff run` of the configuration, with the offset bench's 30 samples and the planted fault, took 7.5 minutes on 8 cores, and `.ci/run` on a clean clone about 10 minutes.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor. The faults check applies it to a copy and requires the pm_out row to fail.
 
