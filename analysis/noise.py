@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,18 +13,41 @@ from wrdata import MeasurementError
 
 BOLTZMANN = 1.380649e-23
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import design  # noqa: E402
+
+
+def design_gains():
+    """Noise gains of the rounded capacitor set, by name, and its unit counts."""
+    units, _ = design.choose(design.exact_ratios())
+    return dict(design.noise_gains(units), **design.ota_noise_gains(units)), units
+
+
+def gain_value(text):
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    gains, _ = design_gains()
+    if text not in gains:
+        raise argparse.ArgumentTypeError(f"gain {text} is neither a number nor one of {', '.join(gains)}")
+    return gains[text]
+
 
 def term(text):
     name, at, gain = text.rpartition("@")
     if not at or not name:
         raise argparse.ArgumentTypeError(f"{text} is not of the form NAME@GAIN")
-    try:
-        return name, float(gain)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"gain {gain} is not a number") from None
+    return name, gain_value(gain)
 
 
 def capacitor(text):
+    """CAP@GAIN in farads, or the name of a switched capacitor of the rounded set, counted in units."""
+    if "@" not in text:
+        gains, units = design_gains()
+        if text not in units or text not in gains:
+            raise argparse.ArgumentTypeError(f"{text} is not of the form CAP@GAIN nor a switched capacitor")
+        return f"{text}, {units[text]} units", units[text], gains[text]
     name, gain = term(text)
     try:
         farads = float(name)
@@ -31,7 +55,22 @@ def capacitor(text):
         raise argparse.ArgumentTypeError(f"capacitance {name} is not a number in farads") from None
     if not farads > 0:
         raise argparse.ArgumentTypeError(f"capacitance {name} is not positive")
-    return farads, gain
+    return f"{farads:g} F", farads, gain
+
+
+def unit_capacitance(text):
+    """The unit's capacitance in farads, a number or a wrdata file whose one column holds it."""
+    try:
+        farads = float(text)
+    except ValueError:
+        table = wrdata.read(text)
+        if len(table.vectors) != 1:
+            raise MeasurementError(f"{text}: one capacitance column was expected, the file has {len(table.vectors)}")
+        table.require(1)
+        farads = float(np.abs(table.column(table.vectors[0])[0]))
+    if not farads > 0:
+        raise MeasurementError(f"unit capacitance {text} is not positive")
+    return farads
 
 
 def density_power(path):
@@ -70,10 +109,20 @@ def measure(args):
 
     if args.ktc:
         celsius = temperature(args)
-        for farads, gain in args.ktc:
+        unit = None
+        for label, value, gain in args.ktc:
+            if label.endswith("units"):
+                if args.unit is None:
+                    raise MeasurementError(f"{label.split(',')[0]} is counted in units, give --unit")
+                if unit is None:
+                    unit = unit_capacitance(args.unit)
+                    lines.append(f"unit capacitance {unit * 1e15:.2f} fF")
+                farads = value * unit
+            else:
+                farads = value
             power = BOLTZMANN * (celsius + 273.15) / farads * gain ** 2
             total += power
-            lines.append(f"kT/C {farads:g} F at {celsius:g} C, gain {gain:g}: {np.sqrt(power) * 1e6:.2f} uV rms")
+            lines.append(f"kT/C {label} at {celsius:g} C, gain {gain:g}: {np.sqrt(power) * 1e6:.2f} uV rms")
 
     lines.append(wrdata.figure("noise_uv", np.sqrt(total) * 1e6, 3))
     lines.append("noise_uv is an estimate from .noise and kT/C, not a periodic noise analysis.")
@@ -83,9 +132,12 @@ def measure(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--psd", type=term, action="append", default=[], metavar="FILE@GAIN",
-                        help="wrdata file of an output noise density in V/sqrt(Hz), and its gain to the output")
-    parser.add_argument("--ktc", type=capacitor, action="append", default=[], metavar="CAP@GAIN",
-                        help="sampling capacitance in F, and its gain to the output")
+                        help="wrdata file of an output noise density in V/sqrt(Hz), and its gain to the output, "
+                             "a number or a gain of model/design.py by name (ota2_p1, ota1_p2, ota1_p1)")
+    parser.add_argument("--ktc", type=capacitor, action="append", default=[], metavar="CAP@GAIN|NAME",
+                        help="sampling capacitance in F and its gain to the output, "
+                             "or a switched capacitor of model/design.py by name (C1 to C4)")
+    parser.add_argument("--unit", help="unit capacitance in F, or a wrdata file holding it, for --ktc by name")
     parser.add_argument("--temp", help="temperature in degrees C, SIGNOFF_TEMP if not given")
     return wrdata.run("noise.py", measure, parser.parse_args(argv))
 

@@ -1,4 +1,4 @@
-digbiquad noise: .noise of each integrator held in the phase it samples in
+digbiquad noise: .noise of each integrator held in each phase that a capacitor samples it
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 
 .include ../ip/digbiquad.spice
@@ -29,6 +29,21 @@ rset servo vg1 1g noisy=0
 rfeedback v1 vg1 1g noisy=0
 .ends int1_p2
 
+* int1 holding in p1 on CA alone, driving C2 into int2's virtual ground
+.subckt int1_p1 vdd vss vsg vcm vin v1 servo vbt vbp vbn vcasn vcg
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg ota
+xnet vdd vss vsg vcm vin vout v1 vg1 vg2 vdd vss vdd vss vss vdd vss vdd network
+
+* output servos as in int2_p1
+rset1 servo vg1 1g noisy=0
+rfeedback1 v1 vg1 1g noisy=0
+rset2 servo vg2 1g noisy=0
+rfeedback2 vout vg2 1g noisy=0
+
+xadc vdd vss vout vsg vdd vss sample adc
+.ends int1_p1
+
 * supply and references
 vdd vdd 0 {vdd}
 vsgsrc vsgs 0 {vsg}
@@ -48,6 +63,12 @@ rin vins vin 100
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 xint2 vdd 0 vsg vcm v1 vout servo vbt vbp vbn vcasn vcg int2_p1
 xint1 vdd 0 vsg vcm vin v1int servo vbt vbp vbn vcasn vcg int1_p2
+xhold vdd 0 vsg vcm vin v1hold servo vbt vbp vbn vcasn vcg int1_p1
+
+* one capacitor unit, read at this corner for kT/C
+iunit 0 unit dc 0 ac 1
+runit unit 0 1t noisy=0
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * klu breaks .noise, so the sparse solver is selected
 .options sparse
@@ -56,13 +77,23 @@ xint1 vdd 0 vsg vcm vin v1int servo vbt vbp vbn vcasn vcg int1_p2
 set wr_singlescale
 set wr_vecnames
 
-noise v(vout) v1src dec 20 1k 10g
+noise v(vout) v1src dec 20 10 10g
 setplot noise1
 wrdata noise_int2.txt onoise_spectrum
 destroy all
 
-noise v(v1int) vinsrc dec 20 1k 10g
+noise v(v1int) vinsrc dec 20 10 10g
 setplot noise1
 wrdata noise_int1.txt onoise_spectrum
+destroy all
+
+noise v(v1hold) vinsrc dec 20 10 10g
+setplot noise1
+wrdata noise_hold.txt onoise_spectrum
+destroy all
+
+ac lin 1 1meg 1meg
+let unit_f = 1/(2*pi*1e6*abs(v(unit)))
+wrdata unit.txt unit_f
 .endc
 .end

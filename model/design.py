@@ -115,7 +115,7 @@ def noise_bandwidth(response, points=20000):
 
 
 def noise_gains(units):
-    """Gains from each capacitor's kT/C, two samples a cycle, and from int1's held output, to vout's rms noise."""
+    """Gains from each capacitor's kT/C, two samples a cycle, to vout's rms noise."""
     r = ratios_of(units)
     a, b, c, e = r["a"], r["b"], r["c"], r["e"]
 
@@ -130,7 +130,33 @@ def noise_gains(units):
         "C3": through_int1 * units["C3"] / units["C1"],
         "C2": through_int2 * units["C2"] / units["CB"],
         "C4": through_int2 * units["C4"] / units["CB"],
-        "v1": through_int2 / math.sqrt(2) * units["C2"] / units["CB"],
+    }
+
+
+def ota_noise_gains(units):
+    """Gains from each OTA's held-phase output noise, as .noise gives it, to vout's rms noise.
+
+    The recurrences below come from charge conservation at each virtual ground at the end of each
+    phase, with the OTA's input noise n standing on its virtual ground:
+        v1(k)  = v1(k-1) + b vout(k-1) - a vin + (1 + a + b) n1(k) - n1(k-1)      int1 in p2
+        v1 seen by C2 at the end of p1 = v1(k) + h1(k) - n1(k)                     int1 holding
+        (1 + e) vout(k) = vout(k-1) - c v1 + (1 + c + e) n2(k) - n2(k-1)          int2 in p1
+    so vout D(z) = -c (a + b) n1 - c (1 - z^-1) h1 + (1 - z^-1)(1 + c + e - z^-1) n2. Each sample is
+    taken as uncorrelated, and each gain is divided by the direct gain that the .noise run sees.
+    """
+    r = ratios_of(units)
+    a, b, c, e = r["a"], r["b"], r["c"], r["e"]
+
+    def rms(numerator):
+        def response(w):
+            z = cmath.exp(-1j * w)
+            return numerator(z) / ((1 + e) + (b * c - 2 - e) * z + z * z)
+        return math.sqrt(noise_bandwidth(response))
+
+    return {
+        "ota2_p1": rms(lambda z: (1 - z) * (1 + c + e - z)) / ((1 + c + e) / (1 + e)),
+        "ota1_p2": rms(lambda z: c * (a + b)) / (1 + a + b),
+        "ota1_p1": rms(lambda z: c * (1 - z)),
     }
 
 
@@ -155,6 +181,10 @@ def main(argv=None):
     print("noise gains to vout")
     for name, value in noise_gains(units).items():
         print(f"{name:3s}  {value:.4f}")
+    print()
+    print("gains of each ota's .noise run to vout")
+    for name, value in ota_noise_gains(units).items():
+        print(f"{name}  {value:.4f}")
     return 0
 
 

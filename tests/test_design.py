@@ -4,6 +4,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -90,3 +91,51 @@ def test_noise_gains_scale_with_the_capacitor_ratios():
     assert gains["C2"] == pytest.approx(0.9586, abs=2e-3)
     doubled = dict(units, C4=2 * units["C4"])
     assert design.noise_gains(doubled)["C4"] > 1.5 * design.noise_gains(doubled)["C2"]
+
+
+def charge_simulation(units, source, cycles=100000, seed=11):
+    """vout's rms over the direct rms of one OTA's unit noise, from the charges at each virtual ground."""
+    ca, cb, c1, c2, c3, c4 = (units[name] for name in ("CA", "CB", "C1", "C2", "C3", "C4"))
+    noise = np.random.default_rng(seed).standard_normal(cycles)
+    quiet = np.zeros(cycles)
+    n1, h1, n2 = (noise if source == name else quiet for name in ("ota1_p2", "ota1_p1", "ota2_p1"))
+    direct = {"ota1_p2": (ca + c1 + c3) / ca, "ota1_p1": 1.0, "ota2_p1": (cb + c2 + c4) / (cb + c4)}[source]
+
+    charge_a = charge_b = vout = 0.0
+    output = np.empty(cycles)
+    for k in range(cycles):
+        # p2: int1 integrates, C3 brings its charge from vout, C1 from a quiet vin
+        v1 = (ca * n1[k] + (c1 + c3) * n1[k] - charge_a + c3 * vout) / ca
+        charge_a = ca * (n1[k] - v1)
+        # p1: int1 holds on CA alone, int2 integrates through C2 and C4 reset in p2
+        held = h1[k] - charge_a / ca
+        vout = ((cb + c2 + c4) * n2[k] - c2 * held - charge_b) / (cb + c4)
+        charge_b = cb * (n2[k] - vout)
+        output[k] = vout
+    return np.std(output[100:]) / direct
+
+
+def test_ota_noise_gains_of_the_rounded_set():
+    units, _ = design.choose(design.exact_ratios())
+    gains = design.ota_noise_gains(units)
+    assert gains["ota2_p1"] == pytest.approx(1.100, abs=2e-3)
+    assert gains["ota1_p2"] == pytest.approx(0.521, abs=2e-3)
+    assert gains["ota1_p1"] == pytest.approx(0.678, abs=2e-3)
+
+
+@pytest.mark.parametrize("source", ["ota2_p1", "ota1_p2", "ota1_p1"])
+def test_ota_noise_gains_follow_the_charge_equations(source):
+    units, _ = design.choose(design.exact_ratios())
+    assert charge_simulation(units, source) == pytest.approx(design.ota_noise_gains(units)[source], rel=0.02)
+
+
+def test_ota_noise_gains_without_c3_have_a_closed_form():
+    # with C3 absent, D(z) = (1 - z^-1)(1 + e - z^-1) and int2 is a first-order section with its pole at 1/(1 + e)
+    units = {"CA": 20, "CB": 10, "C1": 8, "C2": 15, "C3": 0, "C4": 12}
+    c, e = 1.5, 1.2
+    pole = 1 / (1 + e)
+    gains = design.ota_noise_gains(units)
+    assert gains["ota1_p1"] == pytest.approx(c * pole / np.sqrt(1 - pole ** 2), rel=1e-4)
+    ahead = 1 + c + e
+    power = (ahead * pole) ** 2 + ((ahead * pole - 1) * pole) ** 2 / (1 - pole ** 2)
+    assert gains["ota2_p1"] == pytest.approx(np.sqrt(power) / (ahead * pole), rel=1e-4)
