@@ -1,12 +1,32 @@
-* ADC sampling input: tracks vout in p1 through a signal-side switch, samples at the fall of trk,
-* and is reset to vsg inside p2 as a charge-redistribution ADC is after its conversion.
-* the reset has its own timing, well clear of trk, because a reset driven by trkb would
-* start while the sampling gate is still closing and corrupt the sample.
-.subckt adc vdd vss vout vsg trk trkb smp
-xtrack0 vdd vss vout smp trk trkb tgate
-xtrack1 vdd vss vout smp trk trkb tgate
-xreset vdd vss vsg smp rst rstb tgate
+* input of a charge-redistribution ADC: a bottom-plate sampler.
+* in p1 the array's top plate tracks vout and its bottom plate sits at vsg. trk's fall opens the
+* bottom-plate switch first, which fixes the charge; the signal switch opens on a delayed copy
+* of trk, so its channel and well charge find no path onto the array. the held sample is
+* v(top) - v(bottom), vout - vsg at the bottom-plate edge. both plates are reset to vsg in p2 as
+* after a conversion, on timing of their own well clear of trk.
+* requirement on the ADC: the bottom-plate switch opens before the signal switch, and the
+* sample is read once both are open.
+.subckt adc vdd vss vout vsg trk trkb top bottom
+xbot vdd vss vsg bottom trk trkb tgate
+xtrack0 vdd vss vout top trkd trkdb tgate
+xtrack1 vdd vss vout top trkd trkdb tgate
+xresett vdd vss vsg top rst rstb tgate
+xresetb vdd vss vsg bottom rst rstb tgate
+csample top bottom {cload}
+
+* the adc's own delay of trk, about 0.5 ns at tt
+xi1 trkbd trk vdd vss adcinv
+xi2 trkd trkbd vdd vss adcinv
+xi3 trkdb trkd vdd vss adcinv
+cd1 trkbd vss 20f
+cd2 trkd vss 20f
+cd3 trkdb vss 20f
+
 vrst rst vss pulse(0 {vdd} {0.5/fclk+10n} 0.2n 0.2n {0.5/fclk-20n} {1/fclk})
 vrstb rstb vss pulse({vdd} 0 {0.5/fclk+10n} 0.2n 0.2n {0.5/fclk-20n} {1/fclk})
-csample smp vss {cload}
 .ends adc
+
+.subckt adcinv y a vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends adcinv

@@ -16,7 +16,7 @@ rset servo vg2 1g noisy=0
 rfeedback vout vg2 1g noisy=0
 
 * adc tracking
-xadc vdd vss vout vsg vdd vss sample adc
+xadc vdd vss vout vsg vdd vss top bottom adc
 .ends int2_p1
 
 * int1 integrating in p2, with vg2 held at vcm and vout at vsg
@@ -41,7 +41,7 @@ rfeedback1 v1 vg1 1g noisy=0
 rset2 servo vg2 1g noisy=0
 rfeedback2 vout vg2 1g noisy=0
 
-xadc vdd vss vout vsg vdd vss sample adc
+xadc vdd vss vout vsg vdd vss top bottom adc
 .ends int1_p1
 
 * supply and references
@@ -77,7 +77,9 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 set wr_singlescale
 set wr_vecnames
 
-noise v(vout) v1src dec 20 10 10g
+* int2 as the adc's capacitor holds it, and int1's hold as C2 takes it into int2; the noise above
+* the switches' bandwidth is not sampled
+noise v(xint2.top,xint2.bottom) v1src dec 20 10 10g
 setplot noise1
 wrdata noise_int2.txt onoise_spectrum
 destroy all
@@ -87,7 +89,7 @@ setplot noise1
 wrdata noise_int1.txt onoise_spectrum
 destroy all
 
-noise v(v1hold) vinsrc dec 20 10 10g
+noise v(xhold.xnet.left2,xhold.xnet.r2) vinsrc dec 20 10 10g
 setplot noise1
 wrdata noise_hold.txt onoise_spectrum
 destroy all

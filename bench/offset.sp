@@ -21,10 +21,10 @@ rclk clks clk 50
 rin vsgs vin 100
 
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
-xadc vdd 0 vout vsg trk trkb smp adc
+xadc vdd 0 vout vsg trk trkb top bottom adc
 
 .tran 0.5n {50/fclk} 0 0.5n
-* the sample the ADC takes at the last falling edge of trk
-.meas tran sample find v(smp) when v(trk)={vdd/2} fall=last
-.meas tran offset_mv param='(sample-vsg)*1e3'
+* the held sample once both adc switches are open at the last fall of trk
+.meas tran held find par('v(top)-v(bottom)') when v(xadc.trkdb)={0.95*vdd} rise=last
+.meas tran offset_mv param='held*1e3'
 .end

@@ -15,6 +15,14 @@ xnwp nw enb a nw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xnwn nw en a pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries the bottom of the swing
 xnwoff nw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in an n-well of its own at vdd
 
+* estimated well junctions
+* the p-well holds xn, xpwn, xnwn and a tap, about 2.9 x 5.7 um inside the deep n-well at vdd; the
+* n-well holds xp, xpwp, xnwp and a tap, about 2.5 x 10.4 um in the substrate. 9 and 14 ff are the
+* kit's pw2dn and ps2nw junctions at 0.7 v, tt, as fixed loads: a kit diode inside a subcircuit
+* does not netlist here.
+cjpw pw vdd 9f
+cjnw nw vss 14f
+
 * estimated wire loads
 cwa a vss 3f
 cwb b vss 3f
