@@ -4,12 +4,28 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH := filter
 PYTHON := python3
 
-.PHONY: test pytest signoff filter sim corners mismatch design caps clean
+.PHONY: test pytest layout layout-png signoff filter sim corners mismatch design caps clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	@for cell in ota bias; do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  if ! test -s build/layout/$$cell.gds || grep -q "^Error" build/layout/$$cell.log; then \
+	    grep -v "^Diagnostic" build/layout/$$cell.log | tail -5; echo "layout of $$cell failed"; exit 1; \
+	  fi; \
+	  grep "um$$" build/layout/$$cell.log; \
+	done
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \

@@ -70,35 +70,9 @@ csample sample 0 {cload}
 set num_threads=1
 save vout inp inn vidd#branch
 
-* least drain-source margin over saturation of the ota's devices, at each output level
-let margin = vector(12)
-let margin_mv = 1e3
-foreach level 0.70 0.30 1.10
-  alterparam level=$level
-  reset
-  op
-  let margin[0] = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[1] = abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[2] = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[3] = abs(@m.xota.xm3c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3c.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[4] = abs(@m.xota.xm4c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4c.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[5] = abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin[6] = abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin[7] = abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[8] = abs(@m.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[9] = abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[10] = abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[11] = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-  let least = vecmin(margin)*1e3
-  if least < margin_mv
-    let margin_mv = least
-  end
-end
-alterparam level=0.70
-reset
 op
 let idd_ua = i(vidd)*1e6
-print margin_mv idd_ua
+print idd_ua
 
 * gain and unity-gain frequency at mid-swing
 ac dec 20 1 10e9

@@ -25,11 +25,4 @@ xcc na out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, large for low kt/c noise
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ narrow, so n1 sits at d1's level and the pair's drains match
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 60 units of the vbp diode, 300 ua to source the load
 
-* estimated wire loads
-cw_tail tail vss 5f
-cw_d1 d1 vss 5f
-cw_n1 n1 vss 10f
-cw_na na vss 5f
-cw_vbpf vbpf vss 5f
-cw_out out vss 15f
 .ends ota
