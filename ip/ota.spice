@@ -1,20 +1,20 @@
 .subckt ota vdd vss inp inn out vbt vbp vbn vcasn vcg
 
 * input pair and tail
-xm5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=112 ad=81.2 as=82.65 pd=592.48 ps=603.06 $ 56 tail replicas, 560 ua, so gm1 outweighs the buffer's and mirror's noise
-xm1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ wide, weak inversion, 0.35 um for output resistance at 125 c
-xm2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ matches xm1
+xm5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7 $ 56 tail replicas, 560 ua, so gm1 outweighs the buffer's and mirror's noise
+xm1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=18 ad=52.2 as=58 pd=365.22 ps=405.8 $ wide, weak inversion, 0.35 um for output resistance at 125 c
+xm2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=18 ad=52.2 as=58 pd=365.22 ps=405.8 $ matches xm1
 
 * mirror load with cascodes
-xm3c d1 vcasn s3 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ wide for a low saturation voltage, drain of xm3 held near 0.35 v
-xm4c n1 vcasn s4 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ matches xm3c, raises first-stage gain
+xm3c d1 vcasn s3 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ wide for a low saturation voltage, drain of xm3 held near 0.35 v
+xm4c n1 vcasn s4 vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ matches xm3c, raises first-stage gain
 xm3 s3 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=2 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ long, 0.25 to 0.34 v overdrive for low gm; low vt puts d1 near n1
 xm4 s4 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=2 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ matches xm3
 
 * current buffer for the compensation
-xm8 n1 vcg na vss sky130_fd_pr__nfet_01v8 w=420 l=0.15 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94 $ weak inversion, keeps na near 1/gm8 and the buffer fast
-xm9 na vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 32 units of the vbn diode, 320 ua, long for low gm and flicker
-xm10 n1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ 64 units of the vbp diode, equals xm9; 4 um for low gm
+xm8 n1 vcg na vss sky130_fd_pr__nfet_01v8 w=420 l=0.15 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38 $ weak inversion, keeps na near 1/gm8 and the buffer fast
+xm9 na vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 32 units of the vbn diode, 320 ua, long for low gm and flicker
+xm10 n1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22 $ 64 units of the vbp diode, equals xm9; 4 um for low gm
 * xm10 takes vbp through its own rc filter. filtering the whole vbp line instead lets the output
 * couple through xm7's gate-drain capacitance into xm10 and bends the loop phase near 200 khz.
 xrf vbp vdd vbpf vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ triode resistor; 2 um gives the least noise at ff_hot, 243 uv against 248 uv at 0.5 and 20 um
@@ -23,6 +23,6 @@ xcc na out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, large for low kt/c noise
 
 * output stage
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ narrow, so n1 sits at d1's level and the pair's drains match
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 60 units of the vbp diode, 300 ua to source the load
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4 nf=15 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ 60 units of the vbp diode, 300 ua to source the load
 
 .ends ota

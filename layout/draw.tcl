@@ -359,8 +359,8 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # blocks: rows stacked upwards in one guard ring, the ring's centre line from (0, 0) to (width, height)
-# a strip of taps crosses the block after every fourth row, to keep each device within the
-# 15 um of a tap that latch-up rules allow
+# a strip of taps crosses the block wherever the rows since the last tap would pass 24 um, to keep
+# each device within the 15 um of a tap that latch-up rules allow
 proc plan_block {rows ring_net {align left}} {
     set span 0
     foreach row $rows {
@@ -370,19 +370,19 @@ proc plan_block {rows ring_net {align left}} {
     set centres {}
     set taps {}
     set y 0.55
-    set count 0
+    set last_tap 0
     foreach row $rows {
+        set tall [expr {[dict get $row ceiling] - [dict get $row floor]}]
+        if {[llength $centres] > 0 && $y + $tall - $last_tap > 24} {
+            set y [expr {$y - 0.35}]
+            lappend taps [ongrid [expr {$y + 0.55}]]
+            set y [expr {$y + 1.1}]
+            set last_tap $y
+        }
         set yc [ongrid [expr {$y - [dict get $row floor]}]]
         set x [expr {$align eq "left" ? 0.7 : $width - 0.7 - [dict get $row span]}]
         lappend centres [list [ongrid $x] $yc]
-        set y [expr {$yc + [dict get $row ceiling]}]
-        incr count
-        if {$count % 4 == 0 && $count < [llength $rows]} {
-            lappend taps [ongrid [expr {$y + 0.55}]]
-            set y [expr {$y + 1.1}]
-        } else {
-            set y [expr {$y + 0.35}]
-        }
+        set y [expr {$yc + [dict get $row ceiling] + 0.35}]
     }
     set height [ongrid [expr {$y - 0.35 + 0.55}]]
     return [dict create rows $rows centres $centres taps $taps width $width height $height ring_net $ring_net]

@@ -1,18 +1,18 @@
 # devices as in the ota subcircuit: model, total width (um), length (um), fingers
 set sizes {
-    xm5  {pfet_01v8 560 0.5 112}
-    xm1  {pfet_01v8 360 0.35 36}
-    xm2  {pfet_01v8 360 0.35 36}
-    xm3c {nfet_01v8 84 0.5 21}
-    xm4c {nfet_01v8 84 0.5 21}
+    xm5  {pfet_01v8 560 0.5 28}
+    xm1  {pfet_01v8 360 0.35 18}
+    xm2  {pfet_01v8 360 0.35 18}
+    xm3c {nfet_01v8 84 0.5 7}
+    xm4c {nfet_01v8 84 0.5 7}
     xm3  {nfet_01v8_lvt 42 2 7}
     xm4  {nfet_01v8_lvt 42 2 7}
-    xm8  {nfet_01v8 420 0.15 84}
-    xm9  {nfet_01v8 128 4 32}
-    xm10 {pfet_01v8 256 4 64}
+    xm8  {nfet_01v8 420 0.15 21}
+    xm9  {nfet_01v8 128 4 8}
+    xm10 {pfet_01v8 256 4 16}
     xrf  {nfet_01v8 0.6 2 1}
     xm6  {nfet_01v8 60 0.5 6}
-    xm7  {pfet_01v8 240 4 60}
+    xm7  {pfet_01v8 240 4 15}
 }
 # capacitors: width, length (um)
 set capacitors {
