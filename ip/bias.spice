@@ -6,10 +6,10 @@ xnp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17
 xnt vbt iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 ua through the tail replica
 
 * vbp diode and its sources
-xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight 4/2 um units of 5 ua, the unit of xm7 and xm10
-xpn vbnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 40 ua
-xpcg vcgd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
-xpcas vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 10 ua
+xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 40 ua in four 8/4 um fingers, the finger of xm7 and xm10, so they share a model bin
+xpn vbnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four fingers, 40 ua
+xpcg vcgd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger, 10 ua
+xpcas vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger, 10 ua
 
 * tail replica
 * the replica input device has its gate on vss and a strong overdrive, so its source sits near the
@@ -27,7 +27,7 @@ xncgb cgm vcgd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.6 ad=0.29 as=0.29 pd=2.58
 
 * vcasn stack
 xncas vcasn vcasn casm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near the current density of xm3c
-xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the drain voltage of xm3 near 0.35 v
+xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, holds the drain of xm3 90 mv or more over saturation
 
 * line filters
 * the filter devices carry no dc current, so each line sits at its diode. each line settles in well
@@ -36,18 +36,10 @@ xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2
 * xm7's gate-drain capacitance couples the output into that line, and at 1.1 v out and 125 c the
 * coupling reached xm10 as positive feedback near 30 khz. xm10 has a filter of its own in the ota.
 xrbn vbnd vdd vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode resistor
-xrcg vcgd vss vcg vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos, because vcg sits near 1.1 v where an nmos with its gate on vdd is off
+xrcg vcgd vcg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ poly, 31 kohm at tt. at vcg's 1.1 v a mos with its gate on a rail is in subthreshold and held the line low for up to a millisecond after power-up
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf decoupling, bottom plate on the supply the line is referred to
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf, kt/c of the line reaches the ota through gm9
 xccg vcg vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf
 xcbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, against the replica's noise in the tail
 
-* estimated wire loads
-cw_vbt vbt vss 20f
-cw_vbp vbp vss 20f
-cw_vbn vbn vss 20f
-cw_vcasn vcasn vss 20f
-cw_vcg vcg vss 20f
-cw_vbnd vbnd vss 10f
-cw_vcgd vcgd vss 10f
 .ends bias

@@ -3,10 +3,10 @@ set sizes {
     xnref  {nfet_01v8 4 4 1}
     xnp    {nfet_01v8 16 4 4}
     xnt    {nfet_01v8 4 4 1}
-    xpb    {pfet_01v8 32 4 8}
-    xpn    {pfet_01v8 32 4 8}
-    xpcg   {pfet_01v8 8 4 2}
-    xpcas  {pfet_01v8 8 4 2}
+    xpb    {pfet_01v8 32 4 4}
+    xpn    {pfet_01v8 32 4 4}
+    xpcg   {pfet_01v8 8 4 1}
+    xpcas  {pfet_01v8 8 4 1}
     xp5r   {pfet_01v8 10 0.5 2}
     xpxr   {pfet_01v8 4 0.25 1}
     xnbc   {nfet_01v8 55 0.15 11}
