@@ -430,12 +430,8 @@ proc tie_ring {block x0 y0 xt} {
 }
 
 # mim capacitors: an array of equal units of the given total area, about width wide overall,
-# with as many columns and rows as the kit's 30 um limit needs, centred on x, with the bottom
-# plate's edge on the given side at y = edge.
-# both plates are brought out on that side: the top plates by a metal4 strap, the bottom
-# plates by a metal3 tab that passes under the strap.
-proc place_capacitor {total width x edge side} {
-    global generated
+# with as many columns and rows as the kit's 30 um limit needs
+proc capacitor_units {total width} {
     set nx [expr {int(ceil(($width + 1.2) / 33.06 - 1e-9))}]
     set w [ongrid [expr {($width + 1.2) / $nx - 3.06}]]
     set ny [expr {int(ceil($total / ($nx * $w * 30.0) - 1e-9))}]
@@ -443,6 +439,21 @@ proc place_capacitor {total width x edge side} {
     if {$w > 30 || $l > 30 || $w < 2 || $l < 2} {
         error "a capacitor unit of $w by $l um is outside the kit's range"
     }
+    return [list $nx $ny $w $l]
+}
+
+# height of the bottom plates, without the strap and tab
+proc capacitor_height {total width} {
+    lassign [capacitor_units $total $width] nx ny w l
+    return [expr {($ny - 1) * ($l + 1.6) + $l + 0.4}]
+}
+
+# the array centred on x, with the bottom plate's edge on the given side at y = edge.
+# both plates are brought out on that side: the top plates by a metal4 strap, the bottom
+# plates by a metal3 tab that passes under the strap.
+proc place_capacitor {total width x edge side} {
+    global generated
+    lassign [capacitor_units $total $width] nx ny w l
     set dx [expr {$w + 3.06}]
     set dy [expr {$l + 1.6}]
     set half [expr {($ny - 1) * $dy / 2.0 + $l / 2.0 + 0.2}]
@@ -715,6 +726,23 @@ proc shared_source {source devices} {
         lappend units [list [list $gate $source $drain]]
     }
     return $units
+}
+
+# the fingers of a run of units cut into rows of the given sizes, each row between dummies;
+# a unit cut in two gets a break in the diffusion at both row ends
+proc cut_rows {units sizes dummy_net} {
+    set fingers [concat {*}$units]
+    set rows {}
+    set start 0
+    foreach size $sizes {
+        set end [expr {$start + $size - 1}]
+        lappend rows [concat [list [dummy $dummy_net]] [lrange $fingers $start $end] [list [dummy $dummy_net]]]
+        set start [expr {$end + 1}]
+    }
+    if {$start != [llength $fingers]} {
+        error "rows of $sizes fingers do not hold all [llength $fingers]"
+    }
+    return $rows
 }
 
 # rows of units, each row between dummies

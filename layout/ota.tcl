@@ -22,8 +22,8 @@ set capacitors {
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# tail source
-set tail_block [plan_block [plan_rows xm5 [single_rows xm5 vbt vdd tail 2 vdd]] vdd]
+# tail source in one row
+set tail_block [plan_block [plan_rows xm5 [single_rows xm5 vbt vdd tail 1 vdd]] vdd]
 
 # input pair as a cross-quad: xm1 upper left and lower right, xm2 the other two
 same_size xm1 xm2
@@ -37,12 +37,20 @@ set pair_block [plan_block [plan_rows xm1 $pair_rows] tail]
 # current sources of the output stage and of the buffer, interleaved
 same_unit xm7 xm10
 set load_units [shared_source vdd [list [list vbp out [fingers xm7]] [list vbpf n1 [fingers xm10]]]]
-set load_block [plan_block [plan_rows xm7 [rows_of $load_units 7 vdd]] vdd right]
+set load_rows [cut_rows $load_units [split_even [expr {[fingers xm7] + [fingers xm10]}] 6] vdd]
+set load_block [plan_block [plan_rows xm7 $load_rows] vdd right]
 
-# mirror below its cascodes, each pair interleaved
+# mirror in two rows below its cascodes, each pair interleaved; the second mirror row swaps
+# the two devices so that their centroids meet
 same_size xm3 xm4
 same_size xm3c xm4c
-set mirror_units [shared_source vss [list [list d1 s3 [fingers xm3]] [list d1 s4 [fingers xm4]]]]
+set more [expr {([fingers xm3] + 1) / 2}]
+set fewer [expr {[fingers xm3] / 2}]
+set mirror_rows {}
+foreach {first second} {s3 s4 s4 s3} {
+    set units [shared_source vss [list [list d1 $first $more] [list d1 $second $fewer]]]
+    lappend mirror_rows {*}[rows_of $units 100 vss]
+}
 set cascode_units {}
 set parts [split_even [fingers xm3c] 3]
 set used {0 0}
@@ -56,7 +64,7 @@ foreach kind {0 1 1 0 0 1} {
     }
 }
 set mirror_block [plan_block [concat \
-    [plan_rows xm3 [rows_of $mirror_units 100 vss]] \
+    [plan_rows xm3 $mirror_rows] \
     [plan_rows xm3c [rows_of $cascode_units 100 vss]]] vss]
 
 # current buffer, its current source and the output device
@@ -101,13 +109,15 @@ set resistor_block [plan_resistor]
 # floorplan: two columns of blocks on either side of a channel of metal1 trunks.
 # blocks reach the trunks with metal2 bars; a net used on both sides has a trunk on each side,
 # joined across the channel in metal3, so that no bar from one side crosses one from the other.
+# xcc spans the foot of both columns, well below the input pair. the buffer rather than its
+# source sits under it, which keeps the out plate off the vbn gates.
 set gap 1.5
-set left_column {source_block resistor_block load_block}
-set right_column {output_block buffer_block mirror_block pair_block tail_block}
-set shared {vdd out n1 na vss}
+set left_column {buffer_block source_block load_block resistor_block}
+set right_column {output_block mirror_block pair_block tail_block}
+set shared {vdd out n1 vss}
 
-# the right column starts higher, leaving room below it for xcc's connections
-stack_column $left_column 0.0 $gap
+# both columns start high enough to leave room below them for xcc's connections
+stack_column $left_column 4.0 $gap
 stack_column $right_column 4.0 $gap
 
 set left_spans [spans $left_column]
@@ -186,33 +196,53 @@ foreach side {left right} {
     }
 }
 
-# capacitors: xcf over the current sources, so that its vdd plate shields their gates, brought out
-# above them; xcc over the right-hand blocks from the output device up, brought out below them
+# capacitors
+foreach side {left right} {
+    set ${side}_width 0.0
+    foreach name [set ${side}_column] {
+        set ${side}_width [expr {max([set ${side}_width], [dict get [set $name] width])}]
+    }
+}
+
+# xcc across the foot of the cell, over the buffer and the output device
+set cc_width [expr {$left_width + $right_edge + $right_width}]
+set cc [place_capacitor [capacitor_area xcc] $cc_width \
+    [expr {($right_edge + $right_width - $left_width) / 2.0}] 3.5 bottom]
+set cc_trunks [dict create na [dict get $left_trunks na] out [dict get $right_trunks out]]
+foreach landing [connect_capacitor $cc na out $cc_trunks] side {left right} {
+    lassign $landing net y
+    dict lappend reach "$side $net" $y
+}
+set cc_top [expr {3.5 + [capacitor_height [capacitor_area xcc] $cc_width]}]
+
+# xcf over the current sources, so that its vdd plate shields their gates, as high as the block
+# allows; brought out below it where no bar passes the two trunks
 set load_y [dict get $place load_block y]
 set load_width [dict get $load_block width]
-set cf [place_capacitor [capacitor_area xcf] $load_width [expr {-$load_width / 2.0}] \
-    [expr {$load_y + [dict get $load_block height] + 0.5}] top]
+set cf_height [capacitor_height [capacitor_area xcf] $load_width]
+set edge [ongrid [expr {$load_y + [dict get $load_block height] - 0.2 - $cf_height}]]
+while {![clear_at [dict get $left_trunks vbpf] [expr {$edge - 1.9}]]
+        || ![clear_at [dict get $left_trunks vdd] [expr {$edge - 2.9}]]} {
+    set edge [ongrid [expr {$edge - 0.05}]]
+    if {$edge - 3.5 < $load_y} {
+        error "no room below xcf for its connections"
+    }
+}
+set cf [place_capacitor [capacitor_area xcf] $load_width [expr {-$load_width / 2.0}] $edge bottom]
+set taken {}
 foreach landing [connect_capacitor $cf vbpf vdd $left_trunks] {
     lassign $landing net y
     dict lappend reach "left $net" $y
-}
-set right_width 0.0
-foreach name $right_column {
-    set right_width [expr {max($right_width, [dict get [set $name] width])}]
-}
-set cc [place_capacitor [capacitor_area xcc] $right_width [expr {$right_edge + $right_width / 2.0}] 3.5 bottom]
-foreach landing [connect_capacitor $cc na out $right_trunks] {
-    lassign $landing net y
-    dict lappend reach "right $net" $y
+    lappend taken $y
 }
 
 # shared nets cross the channel in metal3 where no bar passes either trunk, nearest the middle
-# of the height both trunks span
-proc crossing {xl xr low high taken} {
-    set middle [expr {($low + $high) / 2.0}]
+# of the height both trunks span, and clear of the spacing that xcc's bottom plate needs
+proc crossing {xl xr low high taken floor} {
+    set middle [expr {max(($low + $high) / 2.0, $floor)}]
     for {set k 0} {$k < 4000} {incr k} {
         set y [ongrid [expr {$middle + ($k % 2 ? 1 : -1) * ($k / 2) * 0.05}]]
-        if {![clear_at $xl $y] || ![clear_at $xr $y]} continue
+        if {$y < $floor || ![clear_at $xl $y] || ![clear_at $xr $y]} continue
         set clear 1
         foreach other $taken {
             if {abs($y - $other) < 1.0} { set clear 0 }
@@ -222,7 +252,6 @@ proc crossing {xl xr low high taken} {
     error "no room to join the two trunks at x = $xl and $xr"
 }
 
-set taken {}
 foreach net $shared {
     set xl [dict get $left_trunks $net]
     set xr [dict get $right_trunks $net]
@@ -230,7 +259,7 @@ foreach net $shared {
     set right_ys [dict get $reach "right $net"]
     set low [expr {max([tcl::mathfunc::min {*}$left_ys], [tcl::mathfunc::min {*}$right_ys])}]
     set high [expr {min([tcl::mathfunc::max {*}$left_ys], [tcl::mathfunc::max {*}$right_ys])}]
-    set y [crossing $xl $xr [expr {min($low, $high)}] [expr {max($low, $high)}] $taken]
+    set y [crossing $xl $xr [expr {min($low, $high)}] [expr {max($low, $high)}] $taken [expr {$cc_top + 1.7}]]
     lappend taken $y
     foreach x [list $xl $xr] {
         stack 1 3 $x $y
