@@ -35,7 +35,7 @@ xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.2 ad=0.29 as=0.29 pd=2
 * shifts the ota's currents, and so its offset, for many microseconds. vbp has no resistor, because
 * xm7's gate-drain capacitance couples the output into that line, and at 1.1 v out and 125 c the
 * coupling reached xm10 as positive feedback near 30 khz. xm10 has a filter of its own in the ota.
-xrbn vbnd vdd vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode resistor
+xrbn vbnd vdd vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode resistor; low vt, because vbn sits near 0.86 v and a standard device was near subthreshold at ss, -40 c
 xrcg vcgd vcg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ poly, 31 kohm at tt. at vcg's 1.1 v a mos with its gate on a rail is in subthreshold and held the line low for up to a millisecond after power-up
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf decoupling, bottom plate on the supply the line is referred to
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf, kt/c of the line reaches the ota through gm9

@@ -15,7 +15,7 @@ set sizes {
     xncgb  {nfet_01v8 1 2.6 1}
     xncas  {nfet_01v8 4 0.5 1}
     xncasb {nfet_01v8 1 3.2 1}
-    xrbn   {nfet_01v8 1 1 1}
+    xrbn   {nfet_01v8_lvt 1 1 1}
 }
 # high-resistance poly: width, length (um)
 set resistors {
