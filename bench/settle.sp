@@ -1,7 +1,12 @@
-digbiquad settle: 0.5 V step of the output integrator in p1
+digbiquad settle: rising and falling 0.5 V steps of the output integrator in p1
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
-* vin puts vout at 0.45 V, and the injected charge lifts it to 0.95 V
-.param vstart=0.45 cycle=40 qstep=1.125p cinject=50f
+
+* step cycles, and the step sources' excursions above vsg
+* the step capacitor meets the 22 units of CB and C4, so 11 units and about 1 v give 0.5 v. the
+* output sits about 10 mv higher in p2 than at the end of p1, so the rising step needs the larger
+* excursion.
+.param first=20 spacing=16 rise=1.018 fall=0.975
+.param t1={first/fclk} t2={(first+spacing)/fclk} t3={(first+2*spacing)/fclk} t4={(first+3*spacing)/fclk}
 
 .include ../ip/digbiquad.spice
 .include adc.spice
@@ -19,13 +24,14 @@ riref vdd iref 1meg
 vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clks clk 50
 
-vinsrc vins 0 {vstart}
+* vin sets the level each step starts from, and moves in the p2 after a step
+vinsrc vins 0 pwl(0 0.3 {t1+75n} 0.3 {t1+76n} 0.6 {t2+75n} 0.6 {t2+76n} 1.1 {t3+75n} 1.1 {t3+76n} 0.8)
 rin vins vin 100
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
 xcore vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg biquad
-xadc vdd 0 vout vsg p1e p1eb smp adc
+xadc vdd 0 vout vsg p1e p1eb top bottom adc
 
 * clock line loads of the top level
 cw_p1 p1 0 40f
@@ -37,17 +43,63 @@ cw_p1eb p1eb 0 30f
 cw_p2e p2e 0 20f
 cw_p2eb p2eb 0 20f
 
-* charge drawn from int2's virtual ground as p1 of the chosen cycle closes its switches.
-* the step follows the p1 edge, so it arrives with the charge of C2 and C4 at every corner.
-bstep step 0 v = {-qstep/cinject} * 0.5 * (1 + tanh(20 * (v(p1) - {vdd/2}))) * (time > {(cycle-0.25)/fclk} ? 1 : 0)
-cinject step vg2 {cinject}
+* step sources: the left plate takes the p2 source's level before the step cycle and the p1
+* source's in it. both stay at or above vsg, where the switches pass up to vdd.
+vsteps2 step2s 0 pwl(0 {vsg}
++ {t1-45n} {vsg} {t1-44n} {vsg+rise} {t1+25n} {vsg+rise} {t1+26n} {vsg}
++ {t2-45n} {vsg} {t2-44n} {vsg+rise} {t2+25n} {vsg+rise} {t2+26n} {vsg})
+vsteps1 step1s 0 pwl(0 {vsg}
++ {t3-25n} {vsg} {t3-24n} {vsg+fall} {t3+75n} {vsg+fall} {t3+76n} {vsg}
++ {t4-25n} {vsg} {t4-24n} {vsg+fall} {t4+75n} {vsg+fall} {t4+76n} {vsg})
+rstep2 step2s step2 100
+rstep1 step1s step1 100
 
-.options method=gear
+* step capacitor, switched as C4, with its top plate to vg2 in p1e and to vcm in p2e. its 1.1 pf
+* on vg2 lowers int2's feedback factor below the filter's own, so these steps settle slower than
+* the filter's.
+xsts0 vdd 0 step1 lefts p1 p1b tgate
+xsts1 vdd 0 step1 lefts p1 p1b tgate
+xsss0 vdd 0 step2 lefts p2 p2b tgate
+xsss1 vdd 0 step2 lefts p2 p2b tgate
+xsrg0 0 rights vg2 p1e nswitch
+xsrg1 0 rights vg2 p1e nswitch
+xsrc0 0 vcm rights p2e nswitch
+xsrc1 0 vcm rights p2e nswitch
+xcs0 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs1 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs2 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs3 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs4 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs5 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs6 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs7 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs8 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs9 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs10 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+
+* estimated plate and wire loads, as the caps and network cells carry
+cs_bottom lefts 0 40f
+cs_top rights 0 8f
+cw_lefts lefts 0 5f
+cw_rights rights 0 5f
+
+* breakpoints every 0.2 ns through each measured p1 resolve the settling there, while the rest
+* of the run takes steps of up to 2 ns. 20 ps steps and reltol=1e-4 gave the same figures within 0.06 ns at tt.
+vfine1 fine1 0 pulse(0 1 {t1} 0.2n 0.2n 0.2n 0.8n 70)
+vfine2 fine2 0 pulse(0 1 {t2} 0.2n 0.2n 0.2n 0.8n 70)
+vfine3 fine3 0 pulse(0 1 {t3} 0.2n 0.2n 0.2n 0.8n 70)
+vfine4 fine4 0 pulse(0 1 {t4} 0.2n 0.2n 0.2n 0.8n 70)
+rfine1 fine1 0 1k
+rfine2 fine2 0 1k
+rfine3 fine3 0 1k
+rfine4 fine4 0 1k
+
+.options method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(p1e)
-tran 0.05n 4.056u 0 0.05n
+tran 2n 6.9u 0 2n
 let output = v(vout)
 let phase = v(p1e)
 wrdata settle.txt output phase

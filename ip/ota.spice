@@ -23,6 +23,6 @@ xcc na out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, large for low kt/c noise
 
 * output stage
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ narrow, so n1 sits at d1's level and the pair's drains match
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ 30 fingers of the vbp diode's 8/4 um, 300 ua to source the load
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=4 nf=45 ad=53.36 as=53.36 pd=381.34 ps=381.34 $ 45 fingers of the vbp diode's 8/4 um, 450 ua, for the rising slew into cc and the load
 
 .ends ota

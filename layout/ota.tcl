@@ -12,7 +12,7 @@ set sizes {
     xm10 {pfet_01v8 256 4 32}
     xrf  {nfet_01v8 0.6 2 1}
     xm6  {nfet_01v8 60 0.5 6}
-    xm7  {pfet_01v8 240 4 30}
+    xm7  {pfet_01v8 360 4 45}
 }
 # capacitors: width, length (um)
 set capacitors {
