@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH := filter
 PYTHON := python3
 
-.PHONY: test pytest layout layout-png signoff filter sim corners mismatch design caps clean
+.PHONY: test pytest layout layout-png crossings signoff filter sim corners mismatch design caps clean
 
 test: pytest layout signoff
 
@@ -26,6 +26,9 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
+
+crossings: layout
+	$(PYTHON) crossings/report.py --jobs 4
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \

@@ -16,6 +16,7 @@ def call(*arguments):
     ["analysis/settle.py", "absent.txt", "--signal", "v(vout)", "--phase", "v(p1)"],
     ["analysis/loopgain.py", "absent.txt"],
     ["analysis/noise.py", "--psd", "absent.txt@1"],
+    ["analysis/powerup.py", "absent.txt", "--held", "held", "--strobe", "strobe", "--supply", "supply", "--ramp", "1e-6"],
 ])
 def test_missing_file_from_the_project_root(arguments):
     result = call(*arguments)

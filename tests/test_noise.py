@@ -89,3 +89,31 @@ def test_malformed_terms(capsys):
         code, out, err = run(noise, argument, capsys)
         assert code == 2
         assert not figures(out)
+
+
+def test_named_gains_and_capacitors_of_the_rounded_set(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    gains, units = noise.design_gains()
+    frequency = np.array([0, 1e6])
+    path = density(tmp_path, "int2.txt", frequency, np.sqrt(np.full(2, 1e-20)))
+    unit = write(tmp_path / "unit.txt", [("frequency", np.array([1e6])), ("unit_f", np.array([1e-13]))])
+    code, out, err = run(noise, ["--psd", f"{path}@ota2_p1", "--ktc", "C2", "--unit", str(unit), "--temp", "27"], capsys)
+    assert code == 0, err
+    psd_uv = gains["ota2_p1"] * np.sqrt(1e-20 * 1e6) * 1e6
+    ktc = gains["C2"] * ktc_uv(units["C2"] * 1e-13, 27)
+    assert figures(out) == {"noise_uv": pytest.approx(np.hypot(psd_uv, ktc), abs=2e-3)}
+    assert "unit capacitance 100.00 fF" in out
+
+
+def test_a_capacitor_by_name_needs_the_unit(capsys):
+    code, out, err = run(noise, ["--ktc", "C1", "--temp", "27"], capsys)
+    assert code == 1
+    assert "give --unit" in err
+    assert not figures(out)
+
+
+def test_an_unknown_name_is_refused(capsys):
+    for argument in (["--ktc", "C9", "--unit", "1e-13"], ["--psd", "int2.txt@ota9"]):
+        code, out, err = run(noise, argument, capsys)
+        assert code == 2
+        assert not figures(out)

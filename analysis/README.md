@@ -8,20 +8,30 @@ The benches write their vectors with ngspice `wrdata`, with `wr_singlescale` and
 
 | Script | Call | Figures |
 |---|---|---|
-| tones.py | `tones.py FILE --input COL --output COL --strobe COL --tones F1,F2,... [--skip N] [--count M]` | passband_db, f3db_mhz |
-| settle.py | `settle.py FILE --signal COL --phase COL [--after T] [--guard T] [--tol V]` | settle_ns |
+| tones.py | `tones.py FILE --input COL --output COL --strobe COL --tones F1,F2,... [--hold T] [--skip N] [--count M]` | passband_db, f3db_mhz |
+| settle.py | `settle.py FILE --signal COL --phase COL [--after T1,T2,...] [--guard T] [--tol V] [--step V] [--step-error F]` | settle_ns |
+| powerup.py | `powerup.py FILE --held COL --strobe COL --supply COL --ramp T [--level F] [--tol V] [--last N]` | start_us |
 | loopgain.py | `loopgain.py FILE [FILE ...]` | pm_deg, fc_mhz, gm_db |
-| noise.py | `noise.py [--psd FILE@GAIN ...] [--ktc CAP@GAIN ...] [--temp CELSIUS]` | noise_uv |
+| noise.py | `noise.py [--psd FILE@GAIN ...] [--ktc CAP@GAIN ...] [--unit FILE] [--temp CELSIUS]` | noise_uv |
+| margins.py | a command bench: `python3 analysis/margins.py` with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set | margin_mv |
 
 Frequencies are in Hz, times in s, voltages in V and capacitances in F.
 
 ### Tone gains
 
-The output is sampled where the strobe falls through the middle of its swing (the falling edge of trk), at an instant interpolated linearly in time. The first N samples are dropped (20 by default) and the next M are kept (200 by default). The input and output are read at those instants, and a sum of sines at the listed tones plus a constant is fitted to each by least squares. A tone's gain is the output amplitude over the input amplitude in dB. passband_db is the gain of the lowest tone. f3db_mhz is interpolated linearly in dB against frequency between the two adjacent tones that bracket a gain 3 dB below the lowest tone's, and the script fails if no pair does.
+The output is sampled `--hold` seconds (0 by default) after the strobe falls through the middle of its swing (the falling edge of trk), at an instant interpolated linearly in time. The filter bench reads the ADC's held sample 5 ns after the edge, once both of its switches are open. The first N samples are dropped (20 by default) and the next M are kept (200 by default). The input and output are read at those instants, and a sum of sines at the listed tones plus a constant is fitted to each by least squares. A tone's gain is the output amplitude over the input amplitude in dB. passband_db is the gain of the lowest tone. f3db_mhz is interpolated linearly in dB against frequency between the two adjacent tones that bracket a gain 3 dB below the lowest tone's, and the script fails if no pair does.
 
 ### Settling
 
-The window opens at the first rising crossing of the phase column through its mid-swing at or after `--after` (0 by default) and closes `--guard` seconds (0 by default) before the next falling crossing. The final value is the signal at the close. A guard keeps the kick of the opening switches, which starts before the phase reaches its middle, out of the final value. settle_ns runs from the opening to the instant the signal last enters the band of the final value plus or minus `--tol` (0.5 mV by default). A signal that stays within the band over the whole window is not a step, and the script fails on it.
+The window opens at the first rising crossing of the phase column through its mid-swing at or after `--after` (0 by default) and closes `--guard` seconds (0 by default) before the next falling crossing. The final value is the signal at the close. A guard keeps the kick of the opening switches, which starts before the phase reaches its middle, out of the final value. settle_ns runs from the opening to the instant the signal last enters the band of the final value plus or minus `--tol` (0.5 mV by default). A signal that stays within the band over the whole window is not a step, and the script fails on it. With a list of `--after` instants, each step is measured in its own window, each is printed, and settle_ns is the worst. With `--step`, every step must be that size within `--step-error` (2 % by default), or the script fails.
+
+### Start-up
+
+Each sample is read where the strobe rises through `--level` (0.95) times the supply column, so the supply ramp does not trigger a sample. The final value is the mean of the last `--last` samples (5), which must spread over less than a tenth of the band or the run is too short. start_us runs from the end of the ramp to the first sample after which every sample stays within `--tol` (5 mV) of the final value, and is zero if that happens before the ramp ends. A run with no sample outside the band has no start-up, and the script fails on it.
+
+### Saturation margins
+
+The script finds every MOSFET of the ota subcircuit in SIGNOFF_NETLIST, schematic or extraction, and runs the ota_ac bench's circuit to its operating point at 0.70, 0.30 and 1.10 V out. Each device's margin is |vds| - |vdsat|. Devices that carry under 1 uA (dummies and the triode filter resistor) are left out. It prints the least margin and its device at each level, then the least of all as margin_mv.
 
 ### Loop gain
 
@@ -29,7 +39,7 @@ Each file holds `frequency` and the complex return ratio `t`, which is positive 
 
 ### Noise
 
-Each density file holds `frequency` and one real column, the onoise spectrum in V/sqrt(Hz). Its square is integrated over the file's own grid by the trapezoid rule and multiplied by GAIN squared. Each `--ktc` term adds kT/C times GAIN squared, at the temperature given by `--temp` or else by the SIGNOFF_TEMP environment variable. noise_uv is the root of the sum in microvolts. It is an estimate from .noise and kT/C, not a periodic noise analysis, and the script prints a line saying so.
+Each density file holds `frequency` and one real column, the onoise spectrum in V/sqrt(Hz). Its square is integrated over the file's own grid by the trapezoid rule and multiplied by GAIN squared. Each `--ktc` term adds kT/C times GAIN squared, at the temperature given by `--temp` or else by the SIGNOFF_TEMP environment variable. noise_uv is the root of the sum in microvolts. It is an estimate from .noise and kT/C, not a periodic noise analysis, and the script prints a line saying so. A GAIN may be a name from `model/design.py`'s noise gains (ota2_p1, ota1_p2, ota1_p1), and a CAP a capacitor's name (C1 to C4), counted in its units times the unit capacitance that `--unit` reads from a file (or takes as a number).
 
 ## Tests
 
