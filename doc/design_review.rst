@@ -62,3 +62,53 @@ The plan was reviewed before design work began, by reading and hand calculation 
      - moderate
      - loop_out and loop_in hold the output at 0.30, 0.70, 0.95 and 1.10 V, each with v1 at its matching steady value, and print the least margin.
      - loop_out and loop_in
+
+Review of the transistor-level filter
+-------------------------------------
+
+The filter on transistors was reviewed against its benches, with runs that do not use the project's scripts. Each case below was shown by a simulation or a sampled-data calculation. The figures after each fix are from `signoff sim` runs of the drawn and extracted OTA and bias unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The noise sum weighted int2's .noise by 1 and int1's by 0.678, and left out int1's hold phase, whose output C2 takes into int2. With the weights of the sampled-data recurrences and a hold run, the estimate read 267.7 uV at ff_hot on the schematic, over the 250 uV limit.
+     - serious
+     - `model/design.py` derives the weights (1.100, 0.521 and 0.678) from the rounded capacitor set, checked against a charge-level simulation. The noise bench adds the hold run, integrates from 10 Hz, and reads int2 across the ADC's capacitor and the hold phase across C2, where they are sampled. The OTA was retuned: a 560 uA tail, a low-vt mirror, and 4 um units for xm10. The estimate reads 231 uV at ff_hot and 203 uV at ss_hot. The design target of 225 uV is not reached at ff_hot.
+     - noise row, every corner
+   * - 12
+     - The settling bench injected a fixed charge from a behavioural source while the plate gates were open, so the step was 0.44 to 0.57 V over the corners, and it tested one rising step. A true 0.5 V rising step ending at 1.1 V took 39 ns at ss_hot.
+     - serious
+     - The step now comes through 11 units of the kit's MIM capacitor and the network's own switches, from two bench sources with 1 ns edges, and every step must be 0.5 V within 2 %. Four steps (0.3 to 0.8, 0.6 to 1.1, 1.1 to 0.6 and 0.8 to 0.3 V) run in one transient and the worst is printed. The rising steps were slew-limited at 42 to 45 ns, so xm7 now carries 450 uA. The worst step reads 26.4 to 37.0 ns over the corners (ss_hot). The 36 ns design target is missed by 1 ns at ss_hot.
+     - settle row, every corner
+   * - 13
+     - xrcg, the PMOS filter of vcg, was in subthreshold at vcg's 1.1 V (415 kOhm at tt, 2.6 MOhm at ss_cold), so vcg took 80 us to over 1 ms to come up after power-up. Every bench started from the operating point, so no row saw it.
+     - serious
+     - xrcg is a high-resistance poly resistor of about 31 kOhm. The vbn filter xrbn was near subthreshold at ss, -40 C, and vbn drifted for 5 us after the clock started, so it is now a low-vt device. A power-up bench ramps vdd, vsg, vcm and iref from zero in 1 us with the clock running.
+     - startup row (powerup bench), every corner
+   * - 14
+     - The mirror's diode node d1 (0.905 V) and the output stage's gate n1 (0.684 V) differed by 0.22 V, so the short input pair carried unequal currents. Without mismatch the output read +15.1 mV at ff_hot.
+     - serious
+     - xm3 and xm4 are low-vt devices, which lowers d1 by about 0.1 V, and xm6 is narrower, which raises n1 to d1's level. Mirror devices keep their diodes' finger width, because a different width falls in another model bin (see the failure log). Without mismatch the output reads -3.3 to +3.8 mV on the schematic.
+     - systematic_offset row, every corner; offset row with mismatch
+   * - 15
+     - xm3 and xm4 had 18 to 22 mV of drain-source margin over saturation at ff_hot.
+     - moderate
+     - xncasb is 3.2 um long, which lifts the mirror's drains. The margins bench reads every conducting OTA device at 0.3, 0.7 and 1.1 V out. The least margin is xm5's at ss_cold, about 51 mV on the schematic and 60 mV extracted.
+     - saturation row (margins bench), every corner
+   * - 16
+     - The ADC model sampled on its top plate, so the signal-dependent channel and well charge of its switch added second harmonic to the held sample, and the tone fit read each sample in the middle of trk's fall, inside the switch's kick.
+     - serious
+     - `bench/adc.spice` is a bottom-plate sampler: the bottom-plate switch opens at trk's fall and the signal switch on a copy of trk delayed by about 0.5 ns. The filter bench reads the held sample 5 ns after the edge. The tgate's switched wells carry 9 fF (p-well to deep n-well) and 14 fF (n-well to substrate) as estimated loads until the gate is drawn.
+     - filter bench; README, section Ports
+   * - 17
+     - The drawn OTA had one extracted device a finger, 537 in all, which made every bench that simulates it four to five times slower than on the schematic.
+     - moderate
+     - Fingers of 12 to 20 um where no mirror ratio depends on them, 8 um for the vbp family and 4 um for xm9 and its diode. The loop_out bench at tt takes 19 s extracted against 7 s on the schematic.
+     - README, bench times

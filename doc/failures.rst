@@ -52,6 +52,25 @@ Filter of xm10 longer than it needed to be
 Passband read during start-up
   The filtered bias lines take about 5 us to settle after start-up. The filter bench's record began after 20 cycles, so the drift leaked into the 100 kHz fit and the passband gain read -0.43 dB at ss_cold and +0.31 dB at ff_hot. The record now begins after 60 cycles, and the same runs read within 0.08 dB.
 
+Noise over the limit once int1's hold phase was counted
+  With weights from the sampled-data recurrences and a .noise run of int1 holding, the estimate read 267.7 uV at ff_hot on the schematic against 250 uV. Reading int2 across the ADC's capacitor and the hold phase across C2, where each is sampled, gave 244 uV. The attempts on the OTA, at ff_hot with the sampled readings and the old settle bench:
+
+  1. Half the buffer current (180 uA): 283 uV, because xm8's noise and the output stage's rose in int1 and the hold phase.
+  2. Tail 560 uA and Cc 6.5 pF: 222 uV, but settling grew from 32 to 39 ns at ss_hot.
+  3. Tail 560 uA, a low-vt mirror and a narrow xm6: 234 uV.
+  4. As 3, with 4 um units for xm7, xm10 and the vbp diode: 230 uV. xm9 at 5 or 6 um as well gave 225 to 227 uV, but its drain left saturation at ss, -40 C, and the offset without mismatch fell to -12 and -25 mV.
+
+  Attempt 4 was kept. With xm7 at 450 uA and the drawn cells it reads 231 uV at ff_hot.
+
+Offset from finger widths, again
+  Cutting the drawn OTA's fingers to 16 and 20 um for speed put xm7, xm10 and xm9 in other model bins than their 4 um diodes, and the offset without mismatch went from -2.5 to -33 mV at ss_cold. The vbp family now uses 8 um fingers in the OTA and the bias cell alike, and xm9 keeps the 4 um fingers of its diode. The same run reads -0.6 mV.
+
+Rising steps slew-limited
+  The honest settling bench showed the rising steps slewing at 20 to 30 V/us, with 96 mV of overshoot at tt and 42 to 45 ns to settle at tt, ss_cold and ss_hot. xm7's 300 uA charged both Cc and the load. xm7 now carries 450 uA, and the worst step reads 37.0 ns at ss_hot. The supply power rose from 4.49 to 5.07 mW at tt.
+
+Bias lines slow after power-up
+  xrcg, a 1/1 um PMOS with its gate on vss, sat in subthreshold at vcg's 1.1 V, so vcg took 80 us at tt and over 1 ms at ss_cold to come up. It is now a 0.35/30 um high-resistance poly resistor of about 31 kOhm. xrbn, the 1/1 um NMOS on vbn, was near subthreshold at ss, -40 C, and vbn drifted by 20 mV over the first 5 us of every bench. It is now a low-vt device, and vbn settles within 2 us.
+
 Switches
 --------
 
@@ -75,3 +94,9 @@ Settling step lost before p1
 
 Settling read through the edge's feedthrough
   The window first ended at the middle of p1e's falling edge. The opening switches kick vout by about 10 mV before that point, so every run read the whole phase (47 ns). The window now ends 0.5 ns before the edge, and tt reads 19 ns.
+
+Settling step from an ideal charge
+  The settle bench drew a fixed charge through 50 fF from a behavioural source while the plate gates were open, so vg2 swung to +4.8 and -0.9 V and the step was 0.44 to 0.57 V over the corners. The step now comes through a kit capacitor and the network's switches from bench sources, and each step must be 0.5 V within 2 %. A 16-unit capacitor with its source below vsg loaded vg2 with 1.6 pF. Two sources above vsg, one for each phase, need only 11 units.
+
+Offset read before the filter settled
+  The offset bench read its sample after 50 cycles. With vbn still drifting, the reading at ss_cold moved from -17.7 mV at 15 cycles to -2.2 mV at 50, against about -0.3 mV settled. With vbn repaired the reading is within 0.05 mV of its final value after 35 cycles, and the bench now runs 35.
