@@ -11,6 +11,7 @@ from pathlib import Path
 CONFIG = "crossings/digbiquad.toml"
 LIMITS = ["signoff/digbiquad.limits.toml", "signoff/digbiquad.toml"]
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 
 
 def limits():
@@ -30,21 +31,27 @@ def parse(text):
         if not match:
             continue
         bench, corner, rest = match.groups()
-        pairs = re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", rest)
+        pairs = re.findall(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?(?:,|$)", rest)
         if pairs and "ngspice" not in rest:
-            for name, value in pairs:
-                figures[(f"{bench}.{name}", corner)] = float(value)
+            for name, low, high in pairs:
+                figures[(f"{bench}.{name}", corner)] = (float(low), float(high or low))
         else:
             failures.append((bench, corner, rest))
     return figures, failures
 
 
 def judge(value, spec):
-    if "min" in spec and value < spec["min"]:
+    low, high = value if isinstance(value, tuple) else (value, value)
+    if "min" in spec and low < spec["min"]:
         return False
-    if "max" in spec and value > spec["max"]:
+    if "max" in spec and high > spec["max"]:
         return False
     return True
+
+
+def shown(value):
+    low, high = value
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def limit_text(spec):
@@ -92,7 +99,7 @@ def write(figures, failures, corners, command):
             if value is None:
                 lines.append("     - not run")
                 continue
-            cell = f"{value:.4g}"
+            cell = shown(value)
             bad = [spec["name"] for spec in specs if not judge(value, spec)]
             if bad:
                 cell += " **missed**"
@@ -102,7 +109,7 @@ def write(figures, failures, corners, command):
     if not missed and not failures:
         lines.append("Every figure meets its row at every crossing, and every run completed.")
     for figure, corner, value, bad in missed:
-        lines.append(f"- {figure} = {value:.4g} at {corner} misses {', '.join(bad)}.")
+        lines.append(f"- {figure} = {shown(value)} at {corner} misses {', '.join(bad)}.")
     for bench, corner, text in failures:
         lines.append(f"- {bench} at {corner} did not complete: {text.strip()}")
     lines.append("")
@@ -113,6 +120,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--log", help="read the figures from this saved output of the run instead of running it")
     args = parser.parse_args()
 
     config = tomllib.loads(Path(CONFIG).read_text())
@@ -120,11 +128,15 @@ def main():
     benches = [bench["name"] for bench in config["bench"]]
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
                "--out", "build/crossings", "-j", str(args.jobs)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    figures, failures = parse(result.stdout)
-    if not figures:
+    if args.log:
+        stdout = Path(args.log).read_text()
+    else:
+        result = subprocess.run(command, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
         sys.stderr.write(result.stderr)
+        stdout = result.stdout
+    figures, failures = parse(stdout)
+    if not figures:
         sys.exit("no figures were printed by the crossing run")
     shown = " ".join(command[:3]) + " ... --corner " + ",".join(corners)
     Path(args.output).write_text(write(figures, failures, corners, shown))
