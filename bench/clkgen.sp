@@ -66,6 +66,7 @@ xload_reset vdd 0 in_reset out_reset p1eb p1e tgate
 rload_reset level in_reset 100
 
 .save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) i(vdd)
+.options klu
 .tran 10p {3.2/fclk} 0 20p
 
 .control

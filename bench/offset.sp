@@ -23,6 +23,7 @@ rin vsgs vin 100
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
+.options klu
 .tran 1n {35/fclk} 0 1n
 * the held sample once both adc switches are open at the last fall of trk
 .meas tran held find par('v(top)-v(bottom)') when v(xadc.trkdb)={0.95*vdd} rise=last

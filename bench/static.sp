@@ -31,6 +31,7 @@ vtarget target 0 {(1-push)/2*vdd}
 rleak1 vg1 target 1meg
 rleak2 vg2 target 1meg
 
+.options klu
 .control
 let worst = 0
 foreach level 0 1
