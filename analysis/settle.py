@@ -24,6 +24,16 @@ def not_negative(text):
     return value
 
 
+def times(text):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a list of times") from None
+    if sorted(values) != values:
+        raise argparse.ArgumentTypeError(f"{text} does not increase")
+    return values
+
+
 def phase_window(table, phase, after, guard=0.0):
     clock = table.real(phase)
     low, high = clock.min(), clock.max()
@@ -42,10 +52,8 @@ def phase_window(table, phase, after, guard=0.0):
     return starts[0], ends[0]
 
 
-def measure(args):
-    table = wrdata.read(args.file, scale="time")
-    table.require(2)
-    start, end = phase_window(table, args.phase, args.after, args.guard)
+def step_settling(table, args, after):
+    start, end = phase_window(table, args.phase, after, args.guard)
 
     time = table.x
     inside = (time > start) & (time < end)
@@ -62,12 +70,31 @@ def measure(args):
     last = outside[-1]
     edge = final + np.copysign(args.tol, values[last] - final)
     settled = window[last] + (edge - values[last]) * (window[last + 1] - window[last]) / (values[last + 1] - values[last])
+    return start, end, values[0], final, (settled - start) * 1e9
 
-    return [
-        f"{args.phase} high from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
-        f"{args.signal} from {values[0]:.5f} V to {final:.5f} V",
-        wrdata.figure("settle_ns", (settled - start) * 1e9, 3),
-    ]
+
+def measure(args):
+    table = wrdata.read(args.file, scale="time")
+    table.require(2)
+
+    lines = []
+    worst = None
+    previous = None
+    for after in args.after:
+        start, end, initial, final, figure = step_settling(table, args, after)
+        if previous is not None and start <= previous:
+            raise MeasurementError(f"--after {after:g} finds the phase that an earlier step already measured")
+        previous = start
+        step = final - initial
+        lines.append(f"{args.phase} high from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
+                     f"{args.signal} from {initial:.5f} V to {final:.5f} V, settled in {figure:.3f} ns")
+        if args.step is not None and abs(abs(step) - args.step) > args.step_error * args.step:
+            raise MeasurementError(f"the step at {start * 1e9:.3f} ns is {step:.5f} V, "
+                                   f"more than {args.step_error:.0%} from {args.step:g} V")
+        worst = figure if worst is None else max(worst, figure)
+
+    lines.append(wrdata.figure("settle_ns", worst, 3))
+    return lines
 
 
 def main(argv=None):
@@ -75,10 +102,13 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file of a transient run")
     parser.add_argument("--signal", required=True, help="settling column")
     parser.add_argument("--phase", required=True, help="clock phase column")
-    parser.add_argument("--after", type=float, default=0.0, help="earliest rising edge of the phase, in s")
+    parser.add_argument("--after", type=times, default=[0.0],
+                        help="earliest rising edge of the phase, in s, a comma-separated list for several steps")
     parser.add_argument("--guard", type=not_negative, default=0.0,
                         help="end the window this long before the phase falls, in s, to keep the edge's own feedthrough out")
     parser.add_argument("--tol", type=positive, default=0.5e-3, help="settling band, in V")
+    parser.add_argument("--step", type=positive, help="size that every step must have, in V")
+    parser.add_argument("--step-error", type=positive, default=0.02, help="allowed error of the step size, a fraction")
     return wrdata.run("settle.py", measure, parser.parse_args(argv))
 
 

@@ -138,3 +138,61 @@ def test_negative_guard_is_refused(steps, capsys):
     code, out, err = run(settle, arguments(steps, "--guard", "-1e-9"), capsys)
     assert code == 2
     assert not figures(out)
+
+
+def test_several_steps_print_each_and_the_worst(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "0,20e-9"), capsys)
+    assert code == 0, err
+    assert figures(out) == {"settle_ns": pytest.approx(expected_ns(TAU), abs=0.005)}
+    lines = out.splitlines()
+    assert len(lines) == 3
+    assert f"settled in {expected_ns(TAU):.3f} ns" in lines[0]
+    assert f"settled in {expected_ns(TAU / 2):.3f} ns" in lines[1]
+
+
+def test_the_worst_step_may_come_last(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "20e-9", "--tol", "1e-3"), capsys)
+    assert code == 0, err
+    single = figures(out)["settle_ns"]
+    code, out, err = run(settle, arguments(steps, "--after", "0,20e-9", "--tol", "1e-3"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(expected_ns(TAU, 1e-3), abs=0.005)
+    assert figures(out)["settle_ns"] > single
+
+
+def test_two_times_in_one_phase_are_refused(steps, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "0,5e-9"), capsys)
+    assert code == 1
+    assert "already measured" in err
+    assert not figures(out)
+
+
+@pytest.mark.parametrize("times", ["20e-9,0", "0,late"])
+def test_garbled_or_decreasing_times_are_refused(steps, capsys, times):
+    code, out, err = run(settle, arguments(steps, "--after", times), capsys)
+    assert code == 2
+    assert not figures(out)
+
+
+def test_step_size_is_checked(steps, tmp_path, capsys):
+    code, out, err = run(settle, arguments(steps, "--after", "0,20e-9", "--step", "0.5"), capsys)
+    assert code == 0, err
+
+    code, out, err = run(settle, arguments(steps, "--after", "0,20e-9", "--step", "0.509"), capsys)
+    assert code == 0, err
+
+    code, out, err = run(settle, arguments(steps, "--after", "0,20e-9", "--step", "0.512"), capsys)
+    assert code == 1
+    assert "more than 2% from 0.512 V" in err
+    assert not figures(out)
+
+    code, out, err = run(settle, arguments(steps, "--step", "0.512", "--step-error", "0.03"), capsys)
+    assert code == 0, err
+
+
+def test_falling_step_has_its_size_checked_by_magnitude(tmp_path, capsys):
+    path = piecewise(tmp_path, [(0, 0.8), (10.5, 0.8), (25, 0.3), (100, 0.3)])
+    code, out, err = run(settle, arguments(path, "--step", "0.5"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(25 - 0.0005 * 14.5 / 0.5 - 10.5, abs=6e-4)
+    assert "from 0.80000 V to 0.30000 V" in out
