@@ -31,6 +31,16 @@ def natural(text):
     return value
 
 
+def seconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a time in seconds: {text}") from None
+    if not np.isfinite(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a time of zero or more seconds")
+    return value
+
+
 def sample_instants(table, strobe, skip, count):
     values = table.real(strobe)
     low, high = values.min(), values.max()
@@ -70,9 +80,17 @@ def measure(args):
     if len(instants) < 2 * len(args.tones) + 1:
         raise MeasurementError(f"{len(instants)} samples cannot fit {len(args.tones)} tones and an offset")
 
+    # output held after each edge
     time = table.x
+    readings = instants + args.hold
+    if args.hold >= np.diff(instants).min():
+        raise MeasurementError(f"a hold of {args.hold:g} s reaches the next fall of {args.strobe}")
+    if readings[-1] > time[-1]:
+        raise MeasurementError(f"{table.path}: the last sample is read at {readings[-1]:g} s, "
+                               f"after the record ends at {time[-1]:g} s")
+
     source = amplitudes(instants, np.interp(instants, time, table.real(args.input)), args.tones)
-    output = amplitudes(instants, np.interp(instants, time, table.real(args.output)), args.tones)
+    output = amplitudes(instants, np.interp(readings, time, table.real(args.output)), args.tones)
 
     gains = []
     for tone, given, passed in zip(args.tones, source, output):
@@ -96,6 +114,8 @@ def main(argv=None):
     parser.add_argument("--input", required=True, help="source column")
     parser.add_argument("--output", required=True, help="sampled output column")
     parser.add_argument("--strobe", required=True, help="column whose falling edge samples the output")
+    parser.add_argument("--hold", type=seconds, default=0.0,
+                        help="seconds after each falling edge at which the output is read")
     parser.add_argument("--tones", required=True, type=tone_list, help="tone frequencies in Hz, comma-separated")
     parser.add_argument("--skip", type=natural, default=20, help="samples dropped at the start")
     parser.add_argument("--count", type=natural, default=200, help="samples fitted")

@@ -18,32 +18,32 @@ riref vdd iref 1meg
 vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clks clk 50
 
-* 100 kHz and 0.85 to 1.15 MHz, all whole multiples of 50 kHz
+* 100 kHz and 0.9 to 1.1 MHz, all whole multiples of 100 kHz
 vt0 n0 vsgs sin(0 {amp} 100k)
-vt1 n1 n0 sin(0 {amp} 850k)
-vt2 n2 n1 sin(0 {amp} 900k)
-vt3 n3 n2 sin(0 {amp} 950k)
-vt4 n4 n3 sin(0 {amp} 1000k)
-vt5 n5 n4 sin(0 {amp} 1050k)
-vt6 n6 n5 sin(0 {amp} 1100k)
-vt7 vins n6 sin(0 {amp} 1150k)
+vt1 n1 n0 sin(0 {amp} 900k)
+vt2 n2 n1 sin(0 {amp} 1000k)
+vt3 vins n2 sin(0 {amp} 1100k)
 rin vins vin 100
 
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
-xadc vdd 0 vout vsg trk trkb smp adc
+xadc vdd 0 vout vsg trk trkb top bottom adc
 
-* 60 cycles for the filtered bias lines to settle after start-up, then 200 samples
+* 30 cycles of start-up from the operating point, then 100 samples. the figures move by under
+* 0.005 db and 0.001 mhz against 90 cycles at tt, ss_cold, ss_hot and ff_hot.
+* the 16 ns step limit binds only in the quiet part of each phase. at tt, ss_hot and ff_cold, limits
+* of 1 to 50 ns give figures within a tenth of their margin of a run at reltol=1e-4.
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vins) v(vsgs) v(smp) v(trk) v(vdd) i(vdd)
-tran 0.2n 26.1u 0 0.2n
-meas tran ivdd avg i(vdd) from=6u to=26u
-meas tran vsupply avg v(vdd) from=6u to=26u
+save v(vins) v(vsgs) v(top) v(bottom) v(trk) v(vdd) i(vdd)
+tran 16n 13.1u 0 16n
+meas tran ivdd avg i(vdd) from=3u to=13u
+meas tran vsupply avg v(vdd) from=3u to=13u
 let power_mw = -ivdd*vsupply*1e3
 print power_mw
 let input = v(vins) - v(vsgs)
-let output = v(smp) - v(vsgs)
+let output = v(top) - v(bottom)
 let strobe = v(trk)
 wrdata filter.txt input output strobe
 .endc

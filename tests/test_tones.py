@@ -139,3 +139,79 @@ def test_bad_tone_list(biquad, capsys):
     code, out, err = run(tones, arguments(biquad, tone_argument="100e3,1 MHz"), capsys)
     assert code == 2
     assert not figures(out)
+
+
+def held_recording(path, periods=222, end=None):
+    """the held sample appears after the fall of trk, kicked at the edge and reset from 60 ns on."""
+    time = np.arange(0, periods * 100 + 1) * 1e-9
+    if end is not None:
+        time = time[time <= end]
+    phases = np.random.default_rng(2).uniform(0, 2 * np.pi, len(TONES))
+    within = np.mod(time, PERIOD)
+
+    trk = 1.8 * np.interp(within, [0, 1e-9, 3e-9, 47e-9, 49e-9, PERIOD], [0, 0, 1, 1, 0, 0])
+
+    vin = sum(AMPLITUDE * np.cos(2 * np.pi * tone * time + phase) for tone, phase in zip(TONES, phases))
+
+    # switch kick around the edge, then the held sample until the reset
+    instants = np.floor(time / PERIOD) * PERIOD + 48e-9
+    held = sum(AMPLITUDE * abs(response(tone)) * np.cos(2 * np.pi * tone * instants + phase + np.angle(response(tone)))
+               for tone, phase in zip(TONES, phases))
+    kick = 0.5 * held * np.interp(within, [0, 47e-9, 48e-9, 50e-9, 51e-9, PERIOD], [0, 0, 1, 1, 0, 0])
+    weight = np.interp(within, [0, 47e-9, 48e-9, 60e-9, 61e-9, PERIOD], [0, 0, 1, 1, 0, 0])
+    tracked = sum(AMPLITUDE * abs(response(tone)) * np.cos(2 * np.pi * tone * time + phase + np.angle(response(tone)))
+                  for tone, phase in zip(TONES, phases))
+    output = np.where(within < 48e-9, tracked, weight * held) + kick
+
+    return write(path, [("time", time), ("input", vin), ("output", output), ("strobe", trk)])
+
+
+def held_arguments(path, hold):
+    return [path, "--input", "input", "--output", "output", "--strobe", "strobe", "--tones", TONE_ARGUMENT,
+            "--hold", hold]
+
+
+def test_hold_reads_the_held_sample(tmp_path, capsys):
+    path = held_recording(tmp_path / "held.txt")
+    code, out, err = run(tones, held_arguments(path, "5e-9"), capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert result["passband_db"] == pytest.approx(gain_db(100e3), abs=2e-4)
+    assert result["f3db_mhz"] == pytest.approx(expected_f3db(), abs=2e-5)
+
+    # inside the kick the same record reads wrong
+    code, out, err = run(tones, held_arguments(path, "0"), capsys)
+    assert code == 0, err
+    assert figures(out)["passband_db"] == pytest.approx(gain_db(100e3) + 20 * np.log10(1.5), abs=2e-3)
+
+
+def test_hold_past_the_record(tmp_path, capsys):
+    path = held_recording(tmp_path / "short.txt", end=221 * PERIOD + 50e-9)
+    code, out, err = run(tones, held_arguments(path, "5e-9") + ["--skip", "0", "--count", "222"], capsys)
+    assert code == 1
+    assert "after the record ends" in err
+    assert not figures(out)
+
+    code, out, err = run(tones, held_arguments(path, "1e-7"), capsys)
+    assert code == 1
+    assert "reaches the next fall of strobe" in err
+    assert not figures(out)
+
+
+@pytest.mark.parametrize("hold", ["5 ns", "-1e-9", "nan", ""])
+def test_garbled_hold(tmp_path, capsys, hold):
+    path = held_recording(tmp_path / "held.txt", periods=30)
+    code, out, err = run(tones, held_arguments(path, hold), capsys)
+    assert code == 2
+    assert not figures(out)
+
+
+def test_garbled_held_row(tmp_path, capsys):
+    lines = held_recording(tmp_path / "held.txt").read_text().splitlines()
+    lines[7053] = lines[7053].replace("e", "x", 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(lines) + "\n")
+    code, out, err = run(tones, held_arguments(path, "5e-9"), capsys)
+    assert code == 1
+    assert "line 7054" in err
+    assert not figures(out)
