@@ -16,39 +16,47 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists. The clock generator, switches and capacitor arrays are not drawn yet and are simulated from their schematics.
+
+![Drawn OTA](doc/ota_layout.png)
+
+The drawn OTA measures 105.2 x 121.5 um (12,786 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror, its cascodes and the two vbp-family sources are interdigitated, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C), from the schematic with junction areas and estimated wire loads. They come from the `signoff run signoff/digbiquad.toml` of 2026-12-25 on the design with xm10's 0.6/2 um filter resistor, in 7.5 minutes on 8 cores; a `make test` on a clean clone repeats it.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 15.0 minutes on 8 cores.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
-| Passband gain, 100 kHz, typical | +0.04 dB | ±0.3 dB | tt | filter |
-| Passband gain, 100 kHz | +0.08 dB | ±0.3 dB | ss_cold | filter |
-| -3 dB frequency | 0.992 to 1.001 MHz | 0.94 to 1.06 MHz | ss_cold | filter |
-| Supply power, typical | 4.10 mW | 5.4 mW | tt | filter |
-| OTA DC gain at 0.70 V out | 71.4 dB | 60 dB min | ff_hot | ota_ac |
-| Phase margin, output integrator | 76.2 deg | 60 deg min | ff_hot | loop_out |
-| Phase margin, input integrator | 76.8 deg | 60 deg min | ff_hot | loop_in |
-| Settling to 0.1 % of a 0.5 V step | 34.2 ns | 40 ns max | tt | settle |
-| Output offset, mean ± 3 sigma of 30 samples | -1.3 to +15.5 mV | ±20 mV | tt | offset |
-| Integrated output noise (estimate) | 243 uV | 250 uV max | ff_hot | noise |
-| OTA unity-gain bandwidth, p1 load (stretch) | 65 MHz | 100 MHz min | ss_hot | ota_ac |
+| Passband gain, 100 kHz, typical | -0.01 dB | ±0.3 dB | tt | filter |
+| Passband gain, 100 kHz | -0.04 dB | ±0.3 dB | ff_cold | filter |
+| -3 dB frequency | 1.000 to 1.002 MHz | 0.94 to 1.06 MHz | ss_hot | filter |
+| Supply power, typical | 5.07 mW | 5.4 mW | tt | filter |
+| OTA DC gain at 0.70 V out | 69.6 dB | 60 dB min | ff_hot | ota_ac |
+| Phase margin, output integrator | 76.9 deg | 60 deg min | ff_hot | loop_out |
+| Phase margin, input integrator | 77.3 deg | 60 deg min | ff_hot | loop_in |
+| Settling to 0.1 % of a 0.5 V step, worst of four | 37.0 ns | 40 ns max | ss_hot | settle |
+| Output offset, mean ± 3 sigma of 30 samples | -4.4 to +5.3 mV | ±20 mV | tt | offset |
+| Integrated output noise (estimate) | 231 uV | 250 uV max | ff_hot | noise |
+| OTA unity-gain bandwidth, p1 load (stretch) | 80 MHz | 100 MHz min | ss_hot | ota_ac |
+| Drawn OTA area (reported) | 12,786 um2 | | | layout |
 | THD, 0.8 Vpp at 200 kHz, model | not built | -60 dB max | | model |
 | Model -3 dB error | not built | ±3 % | | model |
 
-Every binding row on transistors is met. The model rows have no model yet and stand in `signoff/pending`. The stretch row for the unity-gain bandwidth is not met: the 5 pF compensation capacitor that the noise row needs would take about 1.5 times the input pair's current to reach 100 MHz at ss_hot, which the power limit does not leave.
+Every binding row on transistors is met. The model rows have no model yet and stand in `signoff/pending`. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
 
 | Row of the project's own | Result | Limit | Worst at |
 |---|---|---|---|
 | Non-overlap gap of the two phases | 1.24 ns | 0.5 ns min | ff_cold |
 | On-resistance of a signal-side switch, 0.3 to 1.1 V | 985 Ohm | 1 kOhm max | ss_cold |
 | Reference current with the clock held and the outputs at a rail | 4.0 uA | 10 uA max | ff_hot |
+| Start-up after a 1 us power-up ramp, samples within 5 mV | 3.25 us | 10 us max | ss_hot |
+| Output offset without mismatch | +1.9 mV | ±8 mV | ss_hot |
+| Least saturation margin of a conducting OTA device, 0.3 to 1.1 V out | 66 mV | 50 mV min | ss_cold |
 
-Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The gain margin beside it is at least 25.0 dB (loop_out) and 25.6 dB (loop_in). The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. It has less than 3 % of margin at ff_hot.
+Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.52 mW.
 
-The filtered bias lines settle about 5 us after power-up, so the filter and offset benches wait 60 and 50 clock cycles before they measure.
+The settling bench steps int2 by 0.5 V through an 11-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.1 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, and every row holds there (`doc/crossings.rst`, `make crossings`).
 
 ## Ports
 
@@ -63,7 +71,7 @@ The filtered bias lines settle about 5 us after power-up, so the filter and offs
 | vout | output | 0.3 to 1.1 V, valid at the falling edge of trk |
 | trk, trkb | output | track phase for the ADC sampling switch (p1e and its complement) |
 
-The ADC's sampling switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and its sampling capacitor (2 pF) must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet this at the slow, cold corner. A gate like `tgate`, with its wells tied to the driven terminal and two units in parallel, does (985 Ohm at ss_cold). The benches model the ADC that way, and reset the capacitor to vsg inside p2 (`bench/adc.spice`).
+The ADC must sample on its bottom plate. Its bottom-plate switch must open at the falling edge of trk, before its signal switch, so the signal switch's channel and well charge find no path onto the array, and the sample is valid once both are open. The signal switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and both plates must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet the resistance at the slow, cold corner. A gate like `tgate`, with its wells tied to the driven terminal and two units in parallel, does (985 Ohm at ss_cold). The benches model the ADC that way (`bench/adc.spice`): 2 pF between the plates, the signal switch opened about 0.5 ns after trk by the ADC's own inverters, both plates reset to vsg inside p2, and the held sample read 5 ns after trk falls.
 
 ## Cells
 
@@ -80,14 +88,14 @@ The ADC's sampling switch must stay under 1 kOhm over 0.3 to 1.1 V at every corn
 
 ## Set-up and use
 
-The project needs ngspice, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches over the corners and mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches over the corners and mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the pending list. Other targets:
+`make test` runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. Other targets:
 
 | Target | Run |
 |---|---|
@@ -97,29 +105,37 @@ make test
 | `make mismatch` | the offset bench over its 30 mismatch samples at tt |
 | `make design` | the capacitor ratios, the rounded units and the noise gains |
 | `make caps` | rewrites `ip/caps.spice` |
+| `make layout` | draws the OTA and bias cell into `build/layout/` (also run by `make test`) |
+| `make layout-png` | redraws `doc/ota_layout.png` |
+| `make crossings` | the blocks' shortest benches at the crossings of the specification's ranges, outside CI; rewrites `doc/crossings.rst` |
 
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/` and instantiates the real cells. Sources reach the IP through 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref comes from 10 uA with 1 MOhm in parallel. The measurements in `analysis/` (tone gains by sine fit, the -3 dB interpolation, settling time, loop-gain margins and the noise sum) have their own tests under `tests/`.
+Every bench but margins is a plain ngspice deck in `bench/` and instantiates the real cells; margins is a command bench (`analysis/margins.py`) that runs the ota_ac circuit. Sources reach the IP through 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref comes from 10 uA with 1 MOhm in parallel. The measurements in `analysis/` (tone gains by sine fit, the -3 dB interpolation, settling time, loop-gain margins and the noise sum) have their own tests under `tests/`.
 
-| Bench | What it runs | CPU time at tt (one signoff sim run) |
-|---|---|---|
-| filter | whole filter, eight summed coherent tones, 200 samples after 60 cycles | 377 s |
-| offset | whole filter with vin at vsg, 50 cycles, one mismatch sample a run | 46 s a sample |
-| settle | both integrators, clock and ADC, a 0.5 V step of vout in p1 | 164 s |
-| ota_ac | bias and OTA open loop with int2's p1 load | 2.6 s |
-| loop_out | int2 held in each phase, Tian's double injection, four output levels | 6.7 s |
-| loop_in | int1 the same way, with C2 into int2 | 8.1 s |
-| noise | .noise of each held integrator and kT/C | 3.5 s |
-| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 1.8 s |
-| clkgen | clock generator with its switch loads | 37 s |
-| static | whole filter with the clock held, outputs driven to each rail | 8.6 s |
+| Bench | What it runs | CPU at tt, schematic, before | CPU at tt, schematic | CPU at tt, drawn OTA and bias |
+|---|---|---|---|---|
+| filter | whole filter, four summed coherent tones, 100 samples after 30 cycles | 323 s | 70 s | 245 s |
+| offset, systematic | whole filter with vin at vsg, 35 cycles; offset runs one mismatch sample a run | 45 s | 25 s | 95 s |
+| settle | both integrators, clock and ADC, four 0.5 V steps of vout in p1 | 141 s | 80 s | 260 s |
+| powerup | whole filter from 1 us supply and reference ramps, 10 us | | 60 s | 202 s |
+| ota_ac | bias and OTA open loop with int2's p1 load | 2.8 s | 2.2 s | 8.6 s |
+| margins | the ota_ac circuit at three output levels, every OTA device's saturation margin | | 2.1 s | 7.5 s |
+| loop_out | int2 held in each phase, Tian's double injection, four output levels | 7.1 s | 5.8 s | 18 s |
+| loop_in | int1 the same way, with C2 into int2 | 8.9 s | 7.6 s | 35 s |
+| noise | .noise of each held integrator, the unit capacitor and kT/C | 3.1 s | 11 s | 43 s |
+| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 0.9 s | 0.7 s |
+| clkgen | clock generator with its switch loads | 33 s | 27 s | 27 s |
+| static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 4.5 s | 20 s |
 
-A whole `signoff run` of the configuration, with the offset bench's 30 samples and the planted fault, took 7.5 minutes on 8 cores, and `.ci/run` on a clean clone about 10 minutes.
+Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. "Before" is the benches and netlists of the previous release. The extracted OTA and bias hold about 300 devices against 13 in the schematic, and make the benches that simulate them three to four times slower; KLU as the linear solver takes a third to a half off the transient benches.
 
-The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor. The faults check applies it to a copy and requires the pm_out row to fail.
+A clean `.ci/run` took 94 CPU minutes and 15.0 minutes on 8 cores; the previous release's took 77 CPU minutes and 18.8 minutes on the same machine. The filter bench meets its goal of at most 40 % of its old CPU time on the schematic (22 %), but not with the drawn cells (76 %), and the whole run is 1.2 times the old one against a goal of at most half. On the schematic, the per-corner sum of the benches is about half the old one. The extracted netlists' device count sets the rest.
+
+The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the runs that cover them.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: the blocks' shortest benches at the crossings of the specification's ranges, generated by `crossings/report.py`.
