@@ -100,7 +100,7 @@ The filter on transistors was reviewed against its benches, with runs that do no
    * - 15
      - xm3 and xm4 had 18 to 22 mV of drain-source margin over saturation at ff_hot.
      - moderate
-     - xncasb is 3.2 um long, which lifts the mirror's drains. The margins bench reads every conducting OTA device at 0.3, 0.7 and 1.1 V out. The least margin is xm5's at ss_cold, about 51 mV on the schematic and 60 mV extracted.
+     - xncasb is 3.2 um long, which lifts the mirror's drains. The margins bench reads every conducting OTA device at 0.3, 0.7 and 1.1 V out. The least margin reads 66 mV at ss_cold with the drawn cells (xm5 at 51 mV on the schematic).
      - saturation row (margins bench), every corner
    * - 16
      - The ADC model sampled on its top plate, so the signal-dependent channel and well charge of its switch added second harmonic to the held sample, and the tone fit read each sample in the middle of trk's fall, inside the switch's kick.
