@@ -24,7 +24,7 @@ The drawn OTA measures 105.2 x 121.5 um (12,786 um2) and the bias cell 131.0 x 1
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 15.0 minutes on 8 cores.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 14.9 minutes on 8 cores.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 
 Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. "Before" is the benches and netlists of the previous release. The extracted OTA and bias hold about 300 devices against 13 in the schematic, and make the benches that simulate them three to four times slower; KLU as the linear solver takes a third to a half off the transient benches.
 
-A clean `.ci/run` took 94 CPU minutes and 15.0 minutes on 8 cores; the previous release's took 77 CPU minutes and 18.8 minutes on the same machine. The filter bench meets its goal of at most 40 % of its old CPU time on the schematic (22 %), but not with the drawn cells (76 %), and the whole run is 1.2 times the old one against a goal of at most half. On the schematic, the per-corner sum of the benches is about half the old one. The extracted netlists' device count sets the rest.
+A clean `.ci/run` took 103 CPU minutes and 14.9 minutes on 8 cores; the previous release's took 77 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench meets its goal of at most 40 % of its old CPU time on the schematic (22 %), but not with the drawn cells (76 %), and the whole run is 1.3 times the old one against a goal of at most half. On the schematic, the per-corner sum of the benches is about half the old one. The extracted netlists' device count sets the rest.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 
