@@ -7,21 +7,7 @@ import sys
 import numpy as np
 
 import wrdata
-from wrdata import MeasurementError
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is not positive")
-    return value
-
-
-def not_negative(text):
-    value = float(text)
-    if not value >= 0:
-        raise argparse.ArgumentTypeError(f"{text} is negative")
-    return value
+from wrdata import MeasurementError, not_negative, positive
 
 
 def times(text):

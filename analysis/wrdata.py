@@ -1,5 +1,6 @@
 """Tables written by ngspice wrdata with wr_singlescale and wr_vecnames set."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -51,6 +52,20 @@ class Table:
     def require(self, points):
         if len(self) < points:
             raise MeasurementError(f"{self.path}: {len(self)} points, at least {points} needed")
+
+
+def positive(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not positive")
+    return value
+
+
+def not_negative(text):
+    value = float(text)
+    if not value >= 0:
+        raise argparse.ArgumentTypeError(f"{text} is negative")
+    return value
 
 
 def read(path, scale=None):

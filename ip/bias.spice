@@ -14,7 +14,7 @@ xpcas vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * tail replica
 * the replica input device has its gate on vss and a strong overdrive, so its source sits near the
 * tail drain of the ota (0.40 v plus the pair's source-gate voltage) without a vcm port.
-xp5r xr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ xm5 is 37.5 of these
+xp5r xr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ xm5 is 56 of these
 xpxr vbt vss xr xr sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, about 0.4 v overdrive
 
 * vbn diode, cascoded to the drain level of xm9
@@ -30,8 +30,8 @@ xncas vcasn vcasn casm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xncasb casm vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, holds the drain of xm3 90 mv or more over saturation
 
 * line filters
-* the filter devices carry no dc current, so each line sits at its diode. each line settles in well
-* under a microsecond: a slower one keeps the kick it takes while the integrators start up, and
+* the filter devices carry no dc current, so each line sits at its diode. each line must settle
+* within a few microseconds: a slower one keeps the kick it takes while the integrators start up, and
 * shifts the ota's currents, and so its offset, for many microseconds. vbp has no resistor, because
 * xm7's gate-drain capacitance couples the output into that line, and at 1.1 v out and 125 c the
 * coupling reached xm10 as positive feedback near 30 khz. xm10 has a filter of its own in the ota.

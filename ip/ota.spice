@@ -12,7 +12,7 @@ xm3 s3 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=2 nf=7 ad=6.96 as=6.96 pd=5
 xm4 s4 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=2 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ matches xm3
 
 * current buffer for the compensation
-xm8 n1 vcg na vss sky130_fd_pr__nfet_01v8 w=420 l=0.15 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38 $ weak inversion, keeps na near 1/gm8 and the buffer fast
+xm8 n1 vcg na vss sky130_fd_pr__nfet_01v8 w=420 l=0.15 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38 $ weak inversion, for a low impedance at na and a fast buffer
 xm9 na vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 32 units of the vbn diode, 320 ua, long for low gm and flicker
 xm10 n1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86 $ 32 fingers of the vbp diode's 8/4 um, equals xm9; 4 um for low gm
 * xm10 takes vbp through its own rc filter. filtering the whole vbp line instead lets the output
