@@ -22,6 +22,11 @@ layout:
 	    grep -v "^Diagnostic" build/layout/$$cell.log | tail -5; echo "layout of $$cell failed"; exit 1; \
 	  fi; \
 	  grep "um$$" build/layout/$$cell.log; \
+	  (cd build/layout && CELL=$$cell $(MAGIC) ../../layout/extract.tcl < /dev/null > $$cell.extract.log 2>&1); \
+	  if ! grep -q "exttospice finished" build/layout/$$cell.extract.log; then \
+	    tail -5 build/layout/$$cell.extract.log; echo "extraction of $$cell failed"; exit 1; \
+	  fi; \
+	  $(PYTHON) layout/merge.py build/layout/$$cell.magic.spice ip/$$cell.spice $$cell build/layout/$$cell.spice || exit 1; \
 	done
 
 layout-png: layout

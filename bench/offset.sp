@@ -1,4 +1,4 @@
-digbiquad offset: vin at the signal ground, one mismatch sample a run, 50 cycles
+digbiquad offset: vin at the signal ground, one mismatch sample a run, 25 cycles
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 
 .include ../ip/digbiquad.spice
@@ -23,9 +23,18 @@ rin vsgs vin 100
 xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
+* 25 cycles from the operating point: the held sample is then within 0.05 mv of a 60-cycle run at tt
 .options klu
-.tran 1n {35/fclk} 0 1n
-* the held sample once both adc switches are open at the last fall of trk
-.meas tran held find par('v(top)-v(bottom)') when v(xadc.trkdb)={0.95*vdd} rise=last
-.meas tran offset_mv param='held*1e3'
+.control
+save v(top) v(bottom) v(trk) v(vdd)
+tran 1n 2.5u 0 1n
+* the held sample 5 ns after the last fall of trk, once both adc switches are open
+let vhalf = v(vdd)[0] / 2
+meas tran tfall when v(trk)=$&vhalf fall=last
+let tread = tfall + 5n
+let sample = v(top) - v(bottom)
+meas tran held find sample at=$&tread
+let offset_mv = held * 1e3
+print offset_mv
+.endc
 .end
