@@ -110,5 +110,10 @@ The filter on transistors was reviewed against its benches, with runs that do no
    * - 17
      - The drawn OTA had one extracted device a finger, 537 in all, which made every bench that simulates it four to five times slower than on the schematic.
      - moderate
-     - Fingers of 12 to 20 um where no mirror ratio depends on them, 8 um for the vbp family and 4 um for xm9 and its diode. The loop_out bench at tt takes 19 s extracted against 7 s on the schematic.
-     - README, bench times
+     - Fingers of 12 to 20 um where no mirror ratio depends on them, 8 um for the vbp family and 4 um for xm9 and its diode. That left about 300 devices and the filter bench at 245 s against 70 s on the schematic. `make layout` now extracts the flattened cells itself and `layout/merge.py` merges the parallel fingers, keeping every node's junction area and each finger's mismatch; the filter benches simulate that netlist, 15 devices for the OTA, and the filter bench takes 67 s at tt. signoff checks it against the schematic, and `signoff/ota.toml` still simulates Magic's unmerged extraction: both read the same gain.
+     - README, bench times; `tests/test_merge.py`
+   * - 18
+     - The offset bench read the held sample 0.6 to 0.9 ns after trk fell, while the array still settled, so a sample could read 1.4 mV from its settled value.
+     - moderate
+     - The held sample is read 5 ns after the last fall of trk, and the run is 25 cycles, within 0.05 mV of a 60-cycle run at tt.
+     - offset and systematic_offset rows

@@ -80,6 +80,12 @@ Offset from the plate switches' charge
 Body junctions forward-biased by a static clock
   The first tgate tied its wells to the driven terminal at all times. With the clock held and the outputs driven to a rail by leakage, the open gates' junctions conducted 612 uA from vsg at tt and clamped the outputs at 1.54 V. The same junctions, biased by 0.4 V at 0.3 V out, loaded the output at 125 C and cut the OTA's gain at 0.3 V out to 51.5 dB at ff_hot. The wells now follow the driven terminal only while the gate is on and sit at the rails while it is off, and the plate switches are NMOS with their bodies on vss. The static run now reads 1.7 nA at tt.
 
+Layout
+------
+
+Extraction cell by cell
+  The first extraction script read the drawn OTA cell by cell, each generated device in a subcell of its own. The fingers' drain and source areas then no longer matched the layout: n1 carried 2.8 times its drawn junction area to vdd, the input pair's two drains differed by a factor of three, and the phase margins read 0.7 to 1.1 degrees lower than on signoff's own extraction at tt. The script now flattens the cell before it extracts, and every node's junction area and perimeter equal those of signoff's extraction; so do the figures of ota_ac, loop_out, loop_in, noise and settle at tt.
+
 Benches
 -------
 
@@ -100,3 +106,6 @@ Settling step from an ideal charge
 
 Offset read before the filter settled
   The offset bench read its sample after 50 cycles. With vbn still drifting, the reading at ss_cold moved from -17.7 mV at 15 cycles to -2.2 mV at 50, against about -0.3 mV settled. With vbn repaired the reading is within 0.05 mV of its final value after 35 cycles, and the bench now runs 35.
+
+Offset read inside the ADC's switching
+  The offset bench read the held sample where the ADC's delayed trk copy rose, 0.6 to 0.9 ns after trk fell. The array was still settling there: one mismatch sample read +1.9 mV against +3.25 mV 5 ns later, where the sample no longer moves. The bench now reads 5 ns after the last fall of trk, as the filter bench does, and 25 cycles bring the reading within 0.05 mV of a 60-cycle run at tt.

@@ -150,19 +150,10 @@ set channel_right [ongrid [expr {$x + 0.2}]]
 load bias
 foreach name $column {
     upvar #0 $name block
-    set y0 [dict get $place $name y]
     set x0 [expr {-[dict get $block width]}]
-    if {$name eq "resistor_block"} {
-        set ends [draw_resistor $block $x0 $y0 $trunks]
-    } else {
-        set ends [draw_block $block $x0 $y0 $trunks]
-    }
-    tie_ring $block $x0 $y0 [dict get $trunks [dict get $block ring_net]]
-    foreach end $ends {
-        lassign $end net xt y
+    foreach {net y} [place_block $name $x0 [dict get $place $name y] $trunks] {
         dict lappend reach $net $y
     }
-    dict lappend reach [dict get $block ring_net] $y0 [expr {$y0 + [dict get $block height]}]
 }
 
 # capacitors

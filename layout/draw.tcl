@@ -508,6 +508,25 @@ proc write_cell {cell folder} {
     gds write [file join $folder $cell.gds]
 }
 
+# one block at its place; returns the nets and heights its trunks must reach
+proc place_block {name x0 y0 trunks} {
+    upvar #0 $name block
+    if {$name eq "resistor_block"} {
+        set ends [draw_resistor $block $x0 $y0 $trunks]
+    } else {
+        set ends [draw_block $block $x0 $y0 $trunks]
+    }
+    set ring_net [dict get $block ring_net]
+    tie_ring $block $x0 $y0 [dict get $trunks $ring_net]
+    set reach {}
+    foreach end $ends {
+        lassign $end net xt y
+        lappend reach $net $y
+    }
+    lappend reach $ring_net $y0 $ring_net [expr {$y0 + [dict get $block height]}]
+    return $reach
+}
+
 # floorplans
 
 proc block_nets {block} {

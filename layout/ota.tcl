@@ -178,21 +178,10 @@ load ota
 foreach side {left right} {
     foreach name [set ${side}_column] {
         upvar #0 $name block
-        set y0 [dict get $place $name y]
         set x0 [expr {$side eq "left" ? -[dict get $block width] : $right_edge}]
-        set trunks [set ${side}_trunks]
-        if {$name eq "resistor_block"} {
-            set ends [draw_resistor $block $x0 $y0 $trunks]
-        } else {
-            set ends [draw_block $block $x0 $y0 $trunks]
-        }
-        tie_ring $block $x0 $y0 [dict get $trunks [dict get $block ring_net]]
-        foreach end $ends {
-            lassign $end net xt y
+        foreach {net y} [place_block $name $x0 [dict get $place $name y] [set ${side}_trunks]] {
             dict lappend reach "$side $net" $y
         }
-        set ring_net [dict get $block ring_net]
-        dict lappend reach "$side $ring_net" $y0 [expr {$y0 + [dict get $block height]}]
     }
 }
 

@@ -16,7 +16,7 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists. The clock generator, switches and capacitor arrays are not drawn yet and are simulated from their schematics.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers merged. The clock generator, switches and capacitor arrays are not drawn yet and are simulated from their schematics.
 
 ![Drawn OTA](doc/ota_layout.png)
 
@@ -24,7 +24,7 @@ The drawn OTA measures 105.2 x 121.5 um (12,786 um2) and the bias cell 131.0 x 1
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 14.9 minutes on 8 cores.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 5.1 minutes on 8 cores.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | Phase margin, output integrator | 76.9 deg | 60 deg min | ff_hot | loop_out |
 | Phase margin, input integrator | 77.3 deg | 60 deg min | ff_hot | loop_in |
 | Settling to 0.1 % of a 0.5 V step, worst of four | 37.0 ns | 40 ns max | ss_hot | settle |
-| Output offset, mean ± 3 sigma of 30 samples | -4.4 to +5.3 mV | ±20 mV | tt | offset |
+| Output offset, mean ± 3 sigma of 30 samples | -6.8 to +7.3 mV | ±20 mV | tt | offset |
 | Integrated output noise (estimate) | 231 uV | 250 uV max | ff_hot | noise |
 | OTA unity-gain bandwidth, p1 load (stretch) | 80 MHz | 100 MHz min | ss_hot | ota_ac |
 | Drawn OTA area (reported) | 12,786 um2 | | | layout |
@@ -51,7 +51,7 @@ Every binding row on transistors is met. The model rows have no model yet and st
 | On-resistance of a signal-side switch, 0.3 to 1.1 V | 985 Ohm | 1 kOhm max | ss_cold |
 | Reference current with the clock held and the outputs at a rail | 4.0 uA | 10 uA max | ff_hot |
 | Start-up after a 1 us power-up ramp, samples within 5 mV | 3.25 us | 10 us max | ss_hot |
-| Output offset without mismatch | +1.9 mV | ±8 mV | ss_hot |
+| Output offset without mismatch | +1.8 mV | ±8 mV | ss_hot |
 | Least saturation margin of a conducting OTA device, 0.3 to 1.1 V out | 66 mV | 50 mV min | ss_cold |
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.52 mW.
@@ -113,24 +113,26 @@ make test
 
 Every bench but margins is a plain ngspice deck in `bench/` and instantiates the real cells; margins is a command bench (`analysis/margins.py`) that runs the ota_ac circuit. Sources reach the IP through 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref comes from 10 uA with 1 MOhm in parallel. The measurements in `analysis/` (tone gains by sine fit, the -3 dB interpolation, settling time, loop-gain margins and the noise sum) have their own tests under `tests/`.
 
-| Bench | What it runs | CPU at tt, schematic, before | CPU at tt, schematic | CPU at tt, drawn OTA and bias |
-|---|---|---|---|---|
-| filter | whole filter, four summed coherent tones, 100 samples after 30 cycles | 323 s | 70 s | 245 s |
-| offset, systematic | whole filter with vin at vsg, 35 cycles; offset runs one mismatch sample a run | 45 s | 25 s | 95 s |
-| settle | both integrators, clock and ADC, four 0.5 V steps of vout in p1 | 141 s | 80 s | 260 s |
-| powerup | whole filter from 1 us supply and reference ramps, 10 us | | 60 s | 202 s |
-| ota_ac | bias and OTA open loop with int2's p1 load | 2.8 s | 2.2 s | 8.6 s |
-| margins | the ota_ac circuit at three output levels, every OTA device's saturation margin | | 2.1 s | 7.5 s |
-| loop_out | int2 held in each phase, Tian's double injection, four output levels | 7.1 s | 5.8 s | 18 s |
-| loop_in | int1 the same way, with C2 into int2 | 8.9 s | 7.6 s | 35 s |
-| noise | .noise of each held integrator, the unit capacitor and kT/C | 3.1 s | 11 s | 43 s |
-| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 0.9 s | 0.7 s |
-| clkgen | clock generator with its switch loads | 33 s | 27 s | 27 s |
-| static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 4.5 s | 20 s |
+| Bench | What it runs | CPU at tt, previous release | CPU at tt |
+|---|---|---|---|
+| filter | whole filter, four summed coherent tones, 100 samples after 30 cycles | 323 s | 67 s |
+| offset, systematic | whole filter with vin at vsg, 25 cycles; offset runs one mismatch sample a run | 45 s | 18 s |
+| settle | both integrators, clock and ADC, four 0.5 V steps of vout in p1 | 141 s | 72 s |
+| powerup | whole filter from 1 us supply and reference ramps, 10 us | | 54 s |
+| ota_ac | bias and OTA open loop with int2's p1 load | 2.8 s | 6.5 s |
+| margins | the ota_ac circuit at three output levels, every OTA device's saturation margin | | 5.3 s |
+| loop_out | int2 held in each phase, Tian's double injection, four output levels | 7.1 s | 9.5 s |
+| loop_in | int1 the same way, with C2 into int2 | 8.9 s | 11 s |
+| noise | .noise of each held integrator, the unit capacitor and kT/C | 3.1 s | 13 s |
+| switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 1.2 s |
+| clkgen | clock generator with its switch loads | 33 s | 23 s |
+| static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 8.2 s |
 
-Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. "Before" is the benches and netlists of the previous release. The extracted OTA and bias hold about 300 devices against 13 in the schematic, and make the benches that simulate them three to four times slower; KLU as the linear solver takes a third to a half off the transient benches.
+Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. The previous release simulated every cell from its schematic; the new benches simulate the drawn OTA and bias. The ratios below hold only between runs on one machine, because machines of this kind differ in speed by about three times.
 
-A clean `.ci/run` took 103 CPU minutes and 14.9 minutes on 8 cores; the previous release's took 77 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench meets its goal of at most 40 % of its old CPU time on the schematic (22 %), but not with the drawn cells (76 %), and the whole run is 1.3 times the old one against a goal of at most half. On the schematic, the per-corner sum of the benches is about half the old one. The extracted netlists' device count sets the rest.
+Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (15 devices for the OTA) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
+
+A clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench takes 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. On a machine with 2 cores and three times slower, the run would take about 45 minutes.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 
