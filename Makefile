@@ -4,11 +4,11 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH := filter
 PYTHON := python3
 
-.PHONY: test pytest layout layout-png crossings signoff filter sim corners mismatch design caps clean
+.PHONY: test pytest layout model layout-png crossings signoff filter thd sim corners mismatch design caps clean
 
 test: pytest layout signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -29,6 +29,12 @@ layout:
 	  $(PYTHON) layout/merge.py build/layout/$$cell.magic.spice ip/$$cell.spice $$cell build/layout/$$cell.spice || exit 1; \
 	done
 
+# the real-number model under verilator; model/model.py runs it
+model:
+	mkdir -p build/model
+	verilator --binary -j 1 -Wall -Wno-DECLFILENAME --top-module digbiquad_tb -Mdir build/model -o digbiquad \
+	  model/digbiquad.sv model/digbiquad_tb.sv > build/model/build.log 2>&1 || (tail -20 build/model/build.log; exit 1)
+
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
 
@@ -44,6 +50,9 @@ signoff:
 
 filter:
 	signoff sim $(CONFIG) filter --corner $(CORNER)
+
+thd: layout
+	signoff sim bench/thd.toml thd --corner tt
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,148 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import design  # noqa: E402
+import model  # noqa: E402
+import tones  # noqa: E402
+
+UNITS = {"CA": 24, "CB": 9, "C1": 10, "C2": 13, "C3": 10, "C4": 13}
+FCLK = 10e6
+
+
+def parameters(gain=1e12, gbw=1e15, slew=1e15, gains=None):
+    values = {name.lower(): float(count) for name, count in UNITS.items()}
+    values.update(vsg=0.7, gbw_hz=gbw, slew_v_per_s=slew, settle_s=48e-9)
+    values["gains"] = gains if gains is not None else [gain] * len(model.LEVELS)
+    return values
+
+
+def run(tmp_path, values, samples):
+    return model.run_model(tmp_path, "case", values, np.asarray(samples, dtype=float))
+
+
+def reference(values, samples, gain):
+    """The charge equations of both integrators with a constant OTA gain, in floating point."""
+    ca, cb, c1, c2, c3, c4 = (values[name] for name in ("ca", "cb", "c1", "c2", "c3", "c4"))
+    v1 = vout = vg1 = vg2 = 0.0
+    outputs = []
+    for sample in samples:
+        vout = -(cb * (vg2 - vout) + c2 * v1) / ((cb + c4) + (cb + c2 + c4) / gain)
+        vg2 = -vout / gain
+        outputs.append(vout)
+        v1 = -(ca * (vg1 - v1) + c1 * sample - c3 * vout) / (ca + (ca + c1 + c3) / gain)
+        vg1 = -v1 / gain
+    return np.array(outputs)
+
+
+def test_ideal_model_follows_the_designed_response(tmp_path):
+    cycles = np.arange(model.TONE_SKIP + model.TONE_COUNT)
+    samples = sum(model.TONE_AMPLITUDE * np.sin(2 * np.pi * tone * (cycles + model.INPUT_PHASE) / FCLK)
+                  for tone in model.TONES)
+    output = run(tmp_path, parameters(), samples)
+    fitted = tones.amplitudes((cycles[model.TONE_SKIP:] + model.OUTPUT_PHASE) / FCLK,
+                              output[model.TONE_SKIP:], model.TONES)
+    ratios = design.ratios_of(UNITS)
+    for tone, amplitude in zip(model.TONES, fitted):
+        expected = abs(design.gain(**ratios, w=2 * np.pi * tone / FCLK)) / abs(design.gain(**ratios, w=0))
+        assert amplitude / model.TONE_AMPLITUDE == pytest.approx(expected, rel=1e-6)
+
+
+def test_constant_finite_gain_matches_the_charge_equations(tmp_path):
+    values = parameters(gain=300.0)
+    samples = 0.2 * np.sin(2 * np.pi * np.arange(120) / 17.0) + 0.05
+    output = run(tmp_path, values, samples)
+    np.testing.assert_allclose(output, reference(values, samples, 300.0), atol=1e-9)
+    assert np.abs(output - reference(parameters(), samples, 1e12)).max() > 1e-4
+
+
+def test_flat_gain_gives_no_distortion_and_a_falling_end_does(tmp_path):
+    count = round(model.THD_CYCLES * FCLK / model.THD_FREQUENCY)
+    cycles = np.arange(model.THD_SKIP + count)
+    samples = 0.4 * np.sin(2 * np.pi * model.THD_FREQUENCY * cycles / FCLK)
+    flat = run(tmp_path, parameters(gain=1000.0), samples)[model.THD_SKIP:]
+    assert model.thd.thd(flat, model.THD_CYCLES)[0] < -150
+    falling = [10 ** (db / 20) for db in (50, 58, 62, 64, 65, 65.5, 66, 66, 66)]
+    bent = run(tmp_path, parameters(gains=falling), samples)[model.THD_SKIP:]
+    assert -70 < model.thd.thd(bent, model.THD_CYCLES)[0] < -40
+
+
+def test_slewing_moves_the_output_at_the_slew_rate(tmp_path):
+    output = np.loadtxt(_raw_run(tmp_path, parameters(slew=1e6), [1.0, 1.0]))
+    # v1 after the first p2: the target is -C1/CA, far beyond what 48 ns of slewing reaches
+    assert output[1, 1] == pytest.approx(-1e6 * 48e-9, rel=1e-9)
+
+
+def test_linear_settling_with_the_loop_time_constant(tmp_path):
+    gbw = 20e6
+    output = np.loadtxt(_raw_run(tmp_path, parameters(gbw=gbw), [0.1, 0.0]))
+    feedback = 24 / (24 + 10 + 10)
+    tau = 1 / (2 * math.pi * gbw * feedback)
+    target = -0.1 * 10 / 24
+    assert output[1, 1] == pytest.approx(target * (1 - math.exp(-48e-9 / tau)), rel=1e-9)
+
+
+def _raw_run(tmp_path, values, samples):
+    model.run_model(tmp_path, "raw", values, np.asarray(samples, dtype=float))
+    return tmp_path / "raw_out.txt"
+
+
+def test_slower_slew_is_picked_in_either_order():
+    assert model.slowest([[0, 40e6], [1, 30e6]]) == 30e6
+    assert model.slowest([[0, 30e6], [1, 40e6]]) == 30e6
+    with pytest.raises(model.BenchError):
+        model.slowest([[0, 30e6], [1, float("nan")]])
+
+
+def test_error_sign():
+    assert model.error_pct(1.01, 1.0) == pytest.approx(1.0)
+    assert model.error_pct(0.99, 1.0) == pytest.approx(-1.0)
+
+
+def test_garbled_and_missing_figures_fail():
+    assert model.echoed("gain 0.30 1660.2\ngain 0.40 2000\n", "gain", 2) == [[0.3, 1660.2], [0.4, 2000.0]]
+    with pytest.raises(model.BenchError):
+        model.echoed("gain 0.30 nan-ish\n", "gain", 2)
+    with pytest.raises(model.BenchError):
+        model.echoed("gain 0.30\n", "gain", 2)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR", "FCLK", "VSG"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "1")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(model.BenchError, match="SIGNOFF_NETLIST"):
+        model.environment()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_FCLK", "ten megahertz")
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.environment()
+
+
+def test_model_refuses_garbled_files(tmp_path):
+    model.parameter_file(tmp_path / "good.txt", parameters())
+    (tmp_path / "input.txt").write_text("0.1\n0.2\nnot-a-number\n")
+    command = [str(model.MODEL), "+parameters=good.txt", "+input=input.txt", "+output=out.txt"]
+    assert subprocess.run(command, cwd=tmp_path, capture_output=True).returncode != 0
+
+    (tmp_path / "input.txt").write_text("0.1\n")
+    text = (tmp_path / "good.txt").read_text()
+    (tmp_path / "short.txt").write_text("\n".join(text.splitlines()[:-1]) + "\n")
+    (tmp_path / "unknown.txt").write_text(text + "gbw 1e8\n")
+    for name in ("short.txt", "unknown.txt", "absent.txt"):
+        command[1] = f"+parameters={name}"
+        assert subprocess.run(command, cwd=tmp_path, capture_output=True).returncode != 0
+    command[1] = "+parameters=good.txt"
+    assert subprocess.run(command, cwd=tmp_path, capture_output=True).returncode == 0
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL", tmp_path / "none")
+    with pytest.raises(model.BenchError, match="not built"):
+        run(tmp_path, parameters(), [0.0])
