@@ -3,8 +3,9 @@ CORNER := tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH := filter
 PYTHON := python3
+RUN := the last signoff run
 
-.PHONY: test pytest layout model layout-png crossings signoff filter thd sim corners mismatch design caps clean
+.PHONY: test pytest layout model layout-png plots crossings signoff filter thd datasheet sim corners mismatch design caps clean
 
 test: pytest layout signoff
 
@@ -35,8 +36,14 @@ model:
 	verilator --binary -j 1 -Wall -Wno-DECLFILENAME --top-module digbiquad_tb -Mdir build/model -o digbiquad \
 	  model/digbiquad.sv model/digbiquad_tb.sv > build/model/build.log 2>&1 || (tail -20 build/model/build.log; exit 1)
 
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/digbiquad --run "$(RUN)"
+
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/digbiquad doc
 
 crossings: layout
 	$(PYTHON) crossings/report.py --jobs 4

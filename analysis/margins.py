@@ -32,7 +32,7 @@ def deck(header, netlist, found):
     circuit = re.sub(r"^\.include .*$", "", circuit, flags=re.M)
     circuit = re.sub(r"^\.param vdd=.*$", "", circuit, flags=re.M)
     lines = ["ota saturation margins", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'ip' / (cell + '.spice')}" for cell in ("bias", "tgate", "caps")]
+    lines += [f".include {ROOT / 'ip' / (cell + '.spice')}" for cell in ("tgate", "caps")]
     lines += [circuit, ".control", "set num_threads=1", f"foreach level {' '.join(LEVELS)}",
               "  alterparam level=$level", "  reset", "  op"]
     for index, (name, model) in enumerate(found):

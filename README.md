@@ -22,6 +22,8 @@ Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 The drawn OTA measures 105.2 x 121.5 um (12,786 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror, its cascodes and the two vbp-family sources are interdigitated, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
 
+The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrical characteristics for the chip integrator.
+
 ## Results
 
 Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone, which ran in 5.1 minutes on 8 cores.
@@ -40,10 +42,11 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | Integrated output noise (estimate) | 231 uV | 250 uV max | ff_hot | noise |
 | OTA unity-gain bandwidth, p1 load (stretch) | 80 MHz | 100 MHz min | ss_hot | ota_ac |
 | Drawn OTA area (reported) | 12,786 um2 | | | layout |
-| THD, 0.8 Vpp at 200 kHz, model | not built | -60 dB max | | model |
-| Model -3 dB error | not built | ±3 % | | model |
+| THD, 0.8 Vpp at 200 kHz, model | -63.6 dB | -60 dB max | ff_hot | model |
+| THD, same, stretch | -63.6 dB | -66 dB max | ff_hot | model |
+| Model -3 dB frequency against the transistors | -0.27 % | ±3 % | ff_hot | model |
 
-Every binding row on transistors is met. The model rows have no model yet and stand in `signoff/pending`. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
+Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
 
 | Row of the project's own | Result | Limit | Worst at |
 |---|---|---|---|
@@ -86,16 +89,26 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 `ip/digbiquad.spice` holds the top level, the two integrators (`biquad`) and their capacitors and switches (`network`), which the integrator benches share. `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
 
+## Model
+
+`model/digbiquad.sv` is a real-number SystemVerilog model of the two integrators, one charge transfer a phase. Each transfer ends at the charge balance of its virtual ground with the OTA's finite gain at the new output level, taken from a table of gain against output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the 48 ns that each phase leaves. `model/digbiquad_tb.sv` runs it on a record of input samples under Verilator (`make model`).
+
+`model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model.
+
+The model reads -63.6 to -76.4 dB of THD over the corners and falls 3 dB within 0.27 % of the transistors at every corner. The planted fault `tests/faults/xm6_two_fingers.patch` draws and netlists the output-stage sink xm6 with two fingers in place of six. Mid-swing gain still meets its row, but near 0.3 V out xm6 leaves saturation and the gain falls to 40 dB at ff_hot, so the thd row must fail. A `signoff sim` run of the patched copy read -56.8 dB at tt and -44.7 dB at ff_hot.
+
+The filter has no synthesised logic, so it has no logic bench, flow or logic fault. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes and loads that only a transistor simulation shows.
+
 ## Set-up and use
 
-The project needs ngspice, Magic, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches over the corners and mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, Verilator with a C++ compiler, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches over the corners and mismatch and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. Other targets:
+`make test` builds the model, runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. Other targets:
 
 | Target | Run |
 |---|---|
@@ -103,6 +116,10 @@ make test
 | `make sim BENCH=settle CORNER=ss_hot` | one bench at one corner |
 | `make corners BENCH=loop_out` | one bench at every corner |
 | `make mismatch` | the offset bench over its 30 mismatch samples at tt |
+| `make model` | builds the real-number model under Verilator into `build/model/` |
+| `make thd` | THD of a 0.8 Vpp, 200 kHz tone on transistors at tt, outside CI |
+| `make plots` | redraws the datasheet's plots from the last `signoff run` |
+| `make datasheet` | rewrites `doc/datasheet.md` from the last `signoff run` |
 | `make design` | the capacitor ratios, the rounded units and the noise gains |
 | `make caps` | rewrites `ip/caps.spice` |
 | `make layout` | draws the OTA and bias cell into `build/layout/` (also run by `make test`) |
@@ -127,6 +144,7 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 | switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 1.2 s |
 | clkgen | clock generator with its switch loads | 33 s | 23 s |
 | static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 8.2 s |
+| model | OTA and capacitor simulations, the Verilator model, the whole filter on four tones for 8 us | | 57 s |
 
 Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. The previous release simulated every cell from its schematic; the new benches simulate the drawn OTA and bias. The ratios below hold only between runs on one machine, because machines of this kind differ in speed by about three times.
 
@@ -137,6 +155,8 @@ A clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 
 ## Documents
+
+- `doc/datasheet.md`: the datasheet for the chip integrator, generated by `doc/datasheet.py` from `doc/datasheet.in.md` and a run's specification table.
 
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the runs that cover them.
 - `doc/failures.rst`: each design failure met, with its cause and fix.

@@ -14,6 +14,8 @@ The benches write their vectors with ngspice `wrdata`, with `wr_singlescale` and
 | loopgain.py | `loopgain.py FILE [FILE ...]` | pm_deg, fc_mhz, gm_db |
 | noise.py | `noise.py [--psd FILE@GAIN ...] [--ktc CAP@GAIN ...] [--unit FILE] [--temp CELSIUS]` | noise_uv |
 | margins.py | a command bench: `python3 analysis/margins.py` with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set | margin_mv |
+| thd.py | `thd.py FILE --columns COL,... --strobe COL --count N --cycles K [--hold T] [--skip N]` | thd_COLUMN_db |
+| model/model.py | a command bench: `python3 model/model.py` with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_FCLK and SIGNOFF_VSG set | thd_db, f3db_mhz, transistor_f3db_mhz, f3db_error_pct and the model's parameters |
 
 Frequencies are in Hz, times in s, voltages in V and capacitances in F.
 
@@ -41,6 +43,10 @@ Each file holds `frequency` and the complex return ratio `t`, which is positive 
 
 Each density file holds `frequency` and one real column, the onoise spectrum in V/sqrt(Hz). Its square is integrated over the file's own grid by the trapezoid rule and multiplied by GAIN squared. Each `--ktc` term adds kT/C times GAIN squared, at the temperature given by `--temp` or else by the SIGNOFF_TEMP environment variable. noise_uv is the root of the sum in microvolts. It is an estimate from .noise and kT/C, not a periodic noise analysis, and the script prints a line saying so. A GAIN may be a name from `model/design.py`'s noise gains (ota2_p1, ota1_p2, ota1_p1), and a CAP a capacitor's name (C1 to C4), counted in its units times the unit capacitance that `--unit` reads from a file (or takes as a number).
 
+### Distortion
+
+`thd.py` reads each column at the same instants as the tone fit and takes the FFT of a record that holds exactly `--cycles` periods of its tone, with no window. THD is the root sum of the 2nd to 10th harmonics over the fundamental, each harmonic's bin folded about half the sample rate. The script fails when two harmonics or a harmonic and DC share a bin, when the record holds no tone at that bin, or when a sample is not a number. The model bench uses the same function on the model's record of 500 samples, 10 periods of 200 kHz.
+
 ## Tests
 
-The tests run with `python3 -m pytest -q tests` and use numpy only. Each script is checked on signals with a known answer. The tone test uses the biquad H(z) = a c z^-1/2 / ((1 + e) + (b c - 2 - e) z^-1 + z^-2) with a = b = 0.40678, c = 1.46333 and e = 1.42860, whose gain falls 3 dB at 1.000 MHz at a 10 MHz clock. Its output is held on cload only around the falling edge of trk and reset to vsg in p2, so sampling on the rising edge fails. `tests/cases/rc_ac.txt` is the output of `tests/cases/rc.sp` from ngspice-45 and checks the reader on a real complex file.
+The tests run with `python3 -m pytest -q tests` (`make pytest`, which first builds the model). The model's tests run the Verilator build: with ideal parameters it must follow the designed H(z), with a constant finite gain it must match the charge equations computed in Python, and a slewing or settling step must end where the equations put it. Each script is checked on signals with a known answer. The tone test uses the biquad H(z) = a c z^-1/2 / ((1 + e) + (b c - 2 - e) z^-1 + z^-2) with a = b = 0.40678, c = 1.46333 and e = 1.42860, whose gain falls 3 dB at 1.000 MHz at a 10 MHz clock. Its output is held on cload only around the falling edge of trk and reset to vsg in p2, so sampling on the rising edge fails. `tests/cases/rc_ac.txt` is the output of `tests/cases/rc.sp` from ngspice-45 and checks the reader on a real complex file.
