@@ -1,11 +1,13 @@
 * input of a charge-redistribution ADC: a bottom-plate sampler.
 * in p1 the array's top plate tracks vout and its bottom plate sits at vsg. trk's fall opens the
-* bottom-plate switch first, which fixes the charge; the signal switch opens on a delayed copy
-* of trk, so its channel and well charge find no path onto the array. the held sample is
-* v(top) - v(bottom), vout - vsg at the bottom-plate edge. both plates are reset to vsg in p2 as
-* after a conversion, on timing of their own well clear of trk.
-* requirement on the ADC: the bottom-plate switch opens before the signal switch, and the
-* sample is read once both are open.
+* bottom-plate switch first, which fixes the bottom node's charge, and that charge is what the
+* ADC converts. the signal switch opens on a delayed copy of trk; its channel and well charge go
+* to the top plate and reach v(top) - v(bottom) through the bottom node's parasitic capacitance,
+* but not the bottom node's charge. so the held sample is v(top) - v(bottom) at the bottom-plate
+* edge, the middle of trk's fall. both plates are reset to vsg in p2 as after a conversion, on
+* timing of their own well clear of trk.
+* requirement on the ADC: the bottom-plate switch opens before the signal switch, and the ADC
+* converts the bottom node's charge.
 .subckt adc vdd vss vout vsg trk trkb top bottom
 xbot vdd vss vsg bottom trk trkb tgate
 xtrack0 vdd vss vout top trkd trkdb tgate

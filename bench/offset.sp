@@ -28,12 +28,11 @@ xadc vdd 0 vout vsg trk trkb top bottom adc
 .control
 save v(top) v(bottom) v(trk) v(vdd)
 tran 1n 2.5u 0 1n
-* the held sample 5 ns after the last fall of trk, once both adc switches are open
+* the held sample at the bottom-plate edge, the middle of trk's last fall
 let vhalf = v(vdd)[0] / 2
 meas tran tfall when v(trk)=$&vhalf fall=last
-let tread = tfall + 5n
 let sample = v(top) - v(bottom)
-meas tran held find sample at=$&tread
+meas tran held find sample at=$&tfall
 let offset_mv = held * 1e3
 print offset_mv
 .endc

@@ -29,11 +29,11 @@ xadc vdd 0 vout vsg trk trkb top bottom adc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(top) v(bottom) v(xadc.trkdb)
+save v(vdd) v(top) v(bottom) v(trkb)
 * a 2 ns step gives the start-up time of a 0.5 ns step at tt, with a quarter less cpu
 tran 2n 10u 0 2n uic
 let held = v(top) - v(bottom)
-let strobe = v(xadc.trkdb)
+let strobe = v(trkb)
 let supply = v(vdd)
 wrdata powerup.txt held strobe supply
 .endc

@@ -105,7 +105,7 @@ The filter on transistors was reviewed against its benches, with runs that do no
    * - 16
      - The ADC model sampled on its top plate, so the signal-dependent channel and well charge of its switch added second harmonic to the held sample, and the tone fit read each sample in the middle of trk's fall, inside the switch's kick.
      - serious
-     - `bench/adc.spice` is a bottom-plate sampler: the bottom-plate switch opens at trk's fall and the signal switch on a copy of trk delayed by about 0.5 ns. The filter bench reads the held sample 5 ns after the edge. The tgate's switched wells carry 9 fF (p-well to deep n-well) and 14 fF (n-well to substrate) as estimated loads until the gate is drawn.
+     - `bench/adc.spice` is a bottom-plate sampler: the bottom-plate switch opens at trk's fall and the signal switch on a copy of trk delayed by about 0.5 ns. The benches read the held sample at the bottom-plate edge (see row 19). The tgate's switched wells carry 9 fF (p-well to deep n-well) and 14 fF (n-well to substrate) as estimated loads until the gate is drawn.
      - filter bench; README, section Ports
    * - 17
      - The drawn OTA had one extracted device a finger, 537 in all, which made every bench that simulates it four to five times slower than on the schematic.
@@ -113,7 +113,12 @@ The filter on transistors was reviewed against its benches, with runs that do no
      - Fingers of 12 to 20 um where no mirror ratio depends on them, 8 um for the vbp family and 4 um for xm9 and its diode. That left about 300 devices and the filter bench at 245 s against 70 s on the schematic. `make layout` now extracts the flattened cells itself and `layout/merge.py` merges the parallel fingers, keeping every node's junction area and each finger's mismatch; the filter benches simulate that netlist, 15 devices for the OTA, and the filter bench takes 67 s at tt. signoff checks it against the schematic, and `signoff/ota.toml` still simulates Magic's unmerged extraction: both read the same gain.
      - README, bench times; `tests/test_merge.py`
    * - 18
-     - The offset bench read the held sample 0.6 to 0.9 ns after trk fell, while the array still settled, so a sample could read 1.4 mV from its settled value.
+     - The offset bench read the held sample 0.6 to 0.9 ns after trk fell, while the ADC's signal switch was opening, so a sample could read 1.4 mV from the value 5 ns later.
      - moderate
-     - The held sample is read 5 ns after the last fall of trk, and the run is 25 cycles, within 0.05 mV of a 60-cycle run at tt.
+     - The held sample is read at the bottom-plate edge, as in every bench (row 19), and the run is 25 cycles, within 0.05 mV of a 60-cycle run at tt.
      - offset and systematic_offset rows
+   * - 19
+     - The benches read the held sample 5 ns after trk fell, once both ADC switches were open. By then the signal switch's channel and well charge had moved v(top) - v(bottom) through the bottom node's parasitic capacitance, which a charge-redistribution ADC does not convert. On transistors at tt, a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD there, against -82.6 dB at the bottom-plate edge and -81 dB on vout itself.
+     - serious
+     - The filter, offset, powerup, thd and model benches read v(top) - v(bottom) at the middle of trk's fall, where the bottom-plate switch fixes the converted charge, and the ADC's requirement in the port table says that the ADC converts its bottom node's charge.
+     - `make thd`; filter, offset and model benches

@@ -28,7 +28,6 @@ SLEW_FROM, SLEW_TO = 0.45, 0.95
 TONES = [200e3, 800e3, 1000e3, 1200e3]
 TONE_AMPLITUDE = 0.04
 TONE_SKIP, TONE_COUNT = 30, 50
-TONE_HOLD = 5e-9
 
 THD_FREQUENCY = 200e3
 THD_SWING = 0.8
@@ -192,10 +191,7 @@ def transistor_tones(env):
     table = wrdata.read(env["dir"] / "tones.txt", scale="time")
     instants = tones.sample_instants(table, "strobe", TONE_SKIP, TONE_COUNT)
     source = tones.amplitudes(instants, np.interp(instants, table.x, table.real("input")), TONES)
-    readings = instants + TONE_HOLD
-    if readings[-1] > table.x[-1]:
-        raise BenchError("the transistor record ends before its last sample")
-    output = tones.amplitudes(instants, np.interp(readings, table.x, table.real("output")), TONES)
+    output = tones.amplitudes(instants, np.interp(instants, table.x, table.real("output")), TONES)
     return [20 * np.log10(passed / given) for passed, given in zip(output, source)]
 
 

@@ -74,7 +74,7 @@ The settling bench steps int2 by 0.5 V through an 11-unit capacitor and the netw
 | vout | output | 0.3 to 1.1 V, valid at the falling edge of trk |
 | trk, trkb | output | track phase for the ADC sampling switch (p1e and its complement) |
 
-The ADC must sample on its bottom plate. Its bottom-plate switch must open at the falling edge of trk, before its signal switch, so the signal switch's channel and well charge find no path onto the array, and the sample is valid once both are open. The signal switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and both plates must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet the resistance at the slow, cold corner. A gate like `tgate`, with its wells tied to the driven terminal and two units in parallel, does (985 Ohm at ss_cold). The benches model the ADC that way (`bench/adc.spice`): 2 pF between the plates, the signal switch opened about 0.5 ns after trk by the ADC's own inverters, both plates reset to vsg inside p2, and the held sample read 5 ns after trk falls.
+The ADC must sample on its bottom plate. Its bottom-plate switch must open at the falling edge of trk, before its signal switch, and the ADC must convert the charge of its bottom node, which that edge fixes. The signal switch's channel and well charge then reach the top plate only, and not the converted charge. The signal switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and both plates must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet the resistance at the slow, cold corner. A gate like `tgate`, with its wells tied to the driven terminal and two units in parallel, does (985 Ohm at ss_cold). The benches model the ADC that way (`bench/adc.spice`): 2 pF between the plates, the signal switch opened about 0.5 ns after trk by the ADC's own inverters, both plates reset to vsg inside p2, and the held sample read as v(top) - v(bottom) at the bottom-plate edge, the middle of trk's fall. After that edge the signal switch's charge still moves v(top) - v(bottom) through the bottom node's parasitic capacitance, which the converted charge does not see.
 
 ## Cells
 

@@ -21,7 +21,7 @@ Frequencies are in Hz, times in s, voltages in V and capacitances in F.
 
 ### Tone gains
 
-The output is sampled `--hold` seconds (0 by default) after the strobe falls through the middle of its swing (the falling edge of trk), at an instant interpolated linearly in time. The filter bench reads the ADC's held sample 5 ns after the edge, once both of its switches are open. The first N samples are dropped (20 by default) and the next M are kept (200 by default). The input and output are read at those instants, and a sum of sines at the listed tones plus a constant is fitted to each by least squares. A tone's gain is the output amplitude over the input amplitude in dB. passband_db is the gain of the lowest tone. f3db_mhz is interpolated linearly in dB against frequency between the two adjacent tones that bracket a gain 3 dB below the lowest tone's, and the script fails if no pair does.
+The output is sampled `--hold` seconds (0 by default) after the strobe falls through the middle of its swing (the falling edge of trk), at an instant interpolated linearly in time. The filter bench reads the ADC's held sample at the edge itself, where the bottom-plate switch fixes the charge that the ADC converts. The first N samples are dropped (20 by default) and the next M are kept (200 by default). The input and output are read at those instants, and a sum of sines at the listed tones plus a constant is fitted to each by least squares. A tone's gain is the output amplitude over the input amplitude in dB. passband_db is the gain of the lowest tone. f3db_mhz is interpolated linearly in dB against frequency between the two adjacent tones that bracket a gain 3 dB below the lowest tone's, and the script fails if no pair does.
 
 ### Settling
 

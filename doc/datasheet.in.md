@@ -46,7 +46,7 @@ int1 integrates in p2 and holds in p1. int2 integrates in p1 and holds in p2. Th
 
 ### ADC sampler
 
-The ADC must sample on its bottom plate. Its bottom-plate switch must open at the falling edge of trk, before its signal switch, so the signal switch's channel and well charge find no path onto the array, and the sample is valid once both switches are open. The signal switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and both plates must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet that resistance at the slow, cold corner. A gate like the IP's tgate, with its wells tied to the driven terminal and two units in parallel, does (@worst:switch_ron@ Ohm at @where:switch_ron@). Every bench models the ADC that way: a 2 pF array between the plates, the signal switch opened about 0.5 ns after trk, both plates reset to vsg inside p2, and the held sample read 5 ns after trk falls.
+The ADC must sample on its bottom plate. Its bottom-plate switch must open at the falling edge of trk, before its signal switch, and the ADC must convert the charge of its bottom node, which that edge fixes. The signal switch's channel and well charge then reach the top plate only, and not the converted charge. The signal switch must stay under 1 kOhm over 0.3 to 1.1 V at every corner, and both plates must start each track phase at vsg. A transmission gate with its bulks at the rails cannot meet that resistance at the slow, cold corner. A gate like the IP's tgate, with its wells tied to the driven terminal and two units in parallel, does (@worst:switch_ron@ Ohm at @where:switch_ron@). Every bench models the ADC that way: a 2 pF array between the plates, the signal switch opened about 0.5 ns after trk, both plates reset to vsg inside p2, and the held sample read at the bottom-plate edge.
 
 ### Power-up and a stopped clock
 
