@@ -86,7 +86,7 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured once on transistors at tt, outside CI (`make thd`), on a 0.8 Vpp, 200 kHz output over 500 samples: @thd_transistors@ The model reads @thd_model_tt@ dB at tt.
+THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -82.5 dB and vout itself -81.1 dB, with the drawn OTA and bias extracted. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 11 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
 
 ## Plots
 
