@@ -80,6 +80,12 @@ Offset from the plate switches' charge
 Body junctions forward-biased by a static clock
   The first tgate tied its wells to the driven terminal at all times. With the clock held and the outputs driven to a rail by leakage, the open gates' junctions conducted 612 uA from vsg at tt and clamped the outputs at 1.54 V. The same junctions, biased by 0.4 V at 0.3 V out, loaded the output at 125 C and cut the OTA's gain at 0.3 V out to 51.5 dB at ff_hot. The wells now follow the driven terminal only while the gate is on and sit at the rails while it is off, and the plate switches are NMOS with their bodies on vss. The static run now reads 1.7 nA at tt.
 
+Power-down
+----------
+
+Outputs not parked with the bias stopped
+  A first power-down cell, outside the drawn cells, clamped iref, vcg, vbn and vcasn to vss and vbp and vbt to vdd, and parked v1 and vout at vsg through 1/0.5 um switches. With every bias line off, nothing holds the first-stage output n1 low, so xm6 stayed on and pulled vout to about 60 mV against the parking switch (-644 mV held sample at tt). Clamping vcg and vbn high instead would hold n1 low through xm8 and xm9, but the bias cell's xrbn, xnbc and xnb would then conduct from the vbn clamp to vss. That variant was not simulated. The fix needs a pull-down on n1 inside the OTA, gated by the power-down pin, so the drawn OTA must be redrawn with it. The power-down mode is not in the product yet.
+
 Layout
 ------
 

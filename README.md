@@ -46,7 +46,7 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | THD, same, stretch | -63.6 dB | -66 dB max | ff_hot | model |
 | Model -3 dB frequency against the transistors | -0.29 % | ±3 % | ss_hot | model |
 
-Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
+Every binding row is met, and `signoff/pending` is empty. A power-down mode, which the specification does not ask for, is not built yet: a first attempt could not park the outputs without a pull-down inside the drawn OTA (`doc/failures.rst`). Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
 
 | Row of the project's own | Result | Limit | Worst at |
 |---|---|---|---|
