@@ -32,6 +32,9 @@ def thd(samples, cycles, harmonics=HARMONICS):
     bins = [harmonic_bin(order, cycles, count) for order in range(1, harmonics + 1)]
     if len(set(bins)) < len(bins) or 0 in bins:
         raise MeasurementError(f"harmonics up to {harmonics} of {cycles} cycles in {count} samples share a bin")
+    # a harmonic at half the sample rate reads with its phase, so its amplitude is unknown
+    if 2 * max(bins) == count:
+        raise MeasurementError(f"a harmonic of {cycles} cycles in {count} samples falls at half the sample rate")
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / count
     fundamental = spectrum[bins[0]]
     if not fundamental > 1e-9 * np.abs(samples).max():
@@ -44,6 +47,8 @@ def thd(samples, cycles, harmonics=HARMONICS):
 
 def measure(args):
     table = wrdata.read(args.file, scale="time")
+    if args.count < 4:
+        raise MeasurementError(f"{args.count} samples are too few for a spectrum")
     instants = tones.sample_instants(table, args.strobe, args.skip, args.count)
     readings = instants + args.hold
     if args.hold >= np.diff(instants).min():

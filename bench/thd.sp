@@ -27,7 +27,8 @@ xadc vdd 0 vout vsg trk trkb top bottom adc
 
 * 30 cycles of start-up, then 500 samples, 10 periods of the tone.
 * gear integration: with a 4 ns or 1 ns step limit the held sample's thd agrees within 0.1 db,
-* while trapezoidal integration rang on the switch edges and scattered it over 6 db.
+* and at reltol=1e-4 gear and trapezoidal read 0.9 db lower. trapezoidal integration at the
+* default reltol rang on the switch edges and scattered the figure over 6 db.
 .options method=gear klu
 .control
 set wr_singlescale

@@ -137,3 +137,20 @@ def test_missing_column(held, capsys):
     assert code == 1
     assert "no column v(vout)" in err
     assert not figures(out)
+
+
+def test_harmonic_at_half_the_sample_rate_fails():
+    count, cycles = 500, 25
+    n = np.arange(count)
+    samples = np.sin(2 * np.pi * cycles * n / count) + 1e-3 * np.cos(2 * np.pi * 10 * cycles * n / count)
+    with pytest.raises(MeasurementError, match="half the sample rate"):
+        thd.thd(samples, cycles)
+
+
+@pytest.mark.parametrize("count", ["0", "1"])
+def test_too_few_samples_fail_cleanly(held, capsys, count):
+    code, out, err = run(thd, [held, "--columns", "output", "--strobe", "strobe", "--count", count,
+                               "--cycles", "1", "--skip", "0"], capsys)
+    assert code == 1
+    assert "too few" in err
+    assert not figures(out)
