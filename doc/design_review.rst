@@ -118,7 +118,7 @@ The filter on transistors was reviewed against its benches, with runs that do no
      - The held sample is read at the bottom-plate edge, as in every bench (row 19), and the run is 25 cycles, within 0.05 mV of a 60-cycle run at tt.
      - offset and systematic_offset rows
    * - 19
-     - The benches read the held sample 5 ns after trk fell, once both ADC switches were open. By then the signal switch's channel and well charge had moved v(top) - v(bottom) through the bottom node's parasitic capacitance, which a charge-redistribution ADC does not convert. On transistors at tt, a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD there, against -82.6 dB at the bottom-plate edge and -81 dB on vout itself.
+     - The benches read the held sample 5 ns after trk fell, once both ADC switches were open. By then the signal switch's channel and well charge had moved v(top) - v(bottom) through the bottom node's parasitic capacitance, which a charge-redistribution ADC does not convert. On transistors at tt, a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD there, against -82.6 dB at the bottom-plate edge and -81 dB on vout itself. A run that returned the top plate to vsg 3 ns after the edge, as a conversion does, read -82.1 dB on the floating bottom node, so the converted charge carries no such distortion.
      - serious
      - The filter, offset, powerup, thd and model benches read v(top) - v(bottom) at the middle of trk's fall, where the bottom-plate switch fixes the converted charge, and the ADC's requirement in the port table says that the ADC converts its bottom node's charge.
      - `make thd`; filter, offset and model benches

@@ -114,4 +114,4 @@ Offset read before the filter settled
   The offset bench read its sample after 50 cycles. With vbn still drifting, the reading at ss_cold moved from -17.7 mV at 15 cycles to -2.2 mV at 50, against about -0.3 mV settled. With vbn repaired the reading is within 0.05 mV of its final value after 35 cycles, and the bench now runs 35.
 
 Held sample read while the ADC's signal switch opened
-  The offset bench read the held sample where the ADC's delayed trk copy rose, 0.6 to 0.9 ns after trk fell, while the signal switch was opening: one mismatch sample read +1.9 mV against +3.25 mV 5 ns later. It was first moved to 5 ns after the edge, as the filter bench read. A THD run on transistors then showed that reading to be wrong as well. Once the bottom plate floats, the signal switch's charge moves v(top) - v(bottom) through the bottom node's parasitic capacitance, although the bottom node's charge, which the ADC converts, does not change. The held sample of a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD 5 ns after the edge and -82.6 dB at it. Every bench now reads at the middle of trk's fall, and the offset bench runs 25 cycles, which bring the reading within 0.05 mV of a 60-cycle run at tt.
+  The offset bench read the held sample where the ADC's delayed trk copy rose, 0.6 to 0.9 ns after trk fell, while the signal switch was opening: one mismatch sample read +1.9 mV against +3.25 mV 5 ns later. It was first moved to 5 ns after the edge, as the filter bench read. A THD run on transistors then showed that reading to be wrong as well. Once the bottom plate floats, the signal switch's charge moves v(top) - v(bottom) through the bottom node's parasitic capacitance, although the bottom node's charge, which the ADC converts, does not change. The held sample of a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD 5 ns after the edge and -82.6 dB at it, and the floating bottom node read -82.1 dB once the top plate was returned to vsg, as a conversion does. Every bench now reads at the middle of trk's fall, and the offset bench runs 25 cycles, which bring the reading within 0.05 mV of a 60-cycle run at tt.
