@@ -1,12 +1,3 @@
-// Real-number model of the switched-capacitor biquad, one charge transfer a phase.
-//
-// Voltages are deviations: the outputs v1 and vout from the signal ground vsg, and each
-// virtual ground from the OTA's input common mode vcm. int1 integrates in p2 and holds in p1,
-// int2 integrates in p1 and holds in p2. Each transfer ends at the charge balance of its
-// virtual ground with the OTA's finite gain at the new output level, then the output is
-// moved toward that value at the slew rate and with the loop's time constant for the time
-// that the phase leaves.
-
 `timescale 1ns / 1ps
 
 module digbiquad #(
@@ -29,6 +20,7 @@ module digbiquad #(
     output real vout
 );
 
+    // v1 and vout are deviations from vsg, the virtual grounds vg1 and vg2 from vcm
     real ca, cb, c1, c2, c3, c4;
     real vsg, gbw, slew, settle;
 

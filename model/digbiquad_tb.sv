@@ -1,8 +1,3 @@
-// Runs the model on a record of input samples, one a clock period.
-//   +parameters=FILE  lines "name value", and "gain LEVEL_V GAIN_VV" in ascending levels
-//   +input=FILE       vin - vsg at the end of each p2
-//   +output=FILE      vout - vsg at the end of each p1, with v1 beside it
-
 `timescale 1ns / 1ps
 
 module digbiquad_tb;
@@ -32,7 +27,7 @@ module digbiquad_tb;
         if (!$value$plusargs("input=%s", input_file)) fail("no +input file");
         if (!$value$plusargs("output=%s", output_file)) fail("no +output file");
 
-        // parameters
+        // "name value" lines, then "gain LEVEL GAIN" in ascending levels
         parameters = $fopen(parameters_file, "r");
         if (parameters == 0) fail({"cannot read ", parameters_file});
         levels_read = 0;
@@ -64,7 +59,7 @@ module digbiquad_tb;
         $fclose(parameters);
         if (levels_read != LEVELS) fail("the gain table needs one line a level");
 
-        // record
+        // one vin - vsg a cycle in, vout - vsg and v1 a cycle out
         inputs = $fopen(input_file, "r");
         if (inputs == 0) fail({"cannot read ", input_file});
         outputs = $fopen(output_file, "w");

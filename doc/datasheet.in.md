@@ -36,7 +36,7 @@ with a = C1/CA, b = C3/CA, c = C2/CB and e = C4/CB. The capacitors are whole num
 | vout | output | 0.3 to 1.1 V, valid at the falling edge of trk | the ADC's 2 pF array and its switches |
 | trk, trkb | output | track phase of the ADC sampler (p1e) and its complement | the ADC's switch gates |
 
-Every input was simulated through a source impedance of 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref from a 10 uA source with 1 MOhm in parallel. vsg and vcm each carry the switched charge of several picofarads every half period and must settle within about 10 ns, so either source needs a low impedance or a local decoupling capacitor of about 100 pF or more. That figure is a calculation from the switched capacitance, not a simulated limit. The pin voltage of iref comes from the operating point of the offset bench at each corner.
+Every input was simulated through a source impedance of 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref from a 10 uA source with 1 MOhm in parallel. vsg and vcm each carry the switched charge of several picofarads every half period and must settle within about 10 ns, so either source needs a low impedance or a local decoupling capacitor of about 100 pF or more. That figure is a calculation from the switched capacitance, not a simulated limit. The pin voltage of iref comes from the operating point of the systematic-offset bench at each corner, and the clk pin's load is a calculation from its first inverter's gate area.
 
 The clock generator makes two non-overlapping phases from clk. p1 follows the high half of clk and p2 the low half, with a gap of at least @worst:clock_gap@ ns between them at every corner. Each phase must leave int2 at least @worst:settle@ ns to settle at @where:settle@, so the duty cycle of clk must stay within 45 to 55 %. That tolerance is a calculation from the settle row and was not simulated. The edge rate of clk is not critical because clkgen squares it. The benches use 0.2 ns edges.
 
