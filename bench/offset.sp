@@ -20,7 +20,7 @@ rclk clks clk 50
 * input held at the signal ground through its source impedance
 rin vsgs vin 100
 
-xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
+xdut vdd 0 clk 0 iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
 * 25 cycles from the operating point: the held sample is then within 0.05 mv of a 60-cycle run at tt

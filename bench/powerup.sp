@@ -22,7 +22,7 @@ rclk clks clk 50
 * input at the signal ground
 rin vsgs vin 100
 
-xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
+xdut vdd 0 clk 0 iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
 .options klu

@@ -22,7 +22,7 @@ rclk clks clk 50
 vsig vins vsgs sin(0 {amp} 200k)
 rin vins vin 100
 
-xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
+xdut vdd 0 clk 0 iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
 * 30 cycles of start-up, then 500 samples, 10 periods of the tone.

@@ -25,7 +25,7 @@ vt2 n2 n1 sin(0 {amp} 1000k)
 vt3 vins n2 sin(0 {amp} 1200k)
 rin vins vin 100
 
-xdut vdd 0 clk iref vsg vcm vin vout trk trkb digbiquad
+xdut vdd 0 clk 0 iref vsg vcm vin vout trk trkb digbiquad
 xadc vdd 0 vout vsg trk trkb top bottom adc
 
 * 30 cycles from the operating point, as in the filter bench, then 50 samples

@@ -4,12 +4,14 @@
 .include tgate.spice
 .include caps.spice
 .include nswitch.spice
+.include pdown.spice
 
-.subckt digbiquad vdd vss clk iref vsg vcm vin vout trk trkb
+.subckt digbiquad vdd vss clk pd iref vsg vcm vin vout trk trkb
 xbias vdd vss iref vbt vbp vbn vcasn vcg bias
 * trk and trkb are the early phase p1e and its complement
 xclk vdd vss clk p1 p1b trk trkb p2 p2b p2e p2eb clkgen
-xcore vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b trk trkb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg biquad
+xcore vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b trk trkb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd biquad
+xpdown vdd vss pd iref vbt vbp vbn vcasn vcg v1 vout vsg pdown
 
 * estimated wire loads
 cw_p1 p1 vss 40f
@@ -20,13 +22,14 @@ cw_trk trk vss 30f
 cw_trkb trkb vss 30f
 cw_p2e p2e vss 20f
 cw_p2eb p2eb vss 20f
+cw_pd pd vss 30f
 .ends digbiquad
 
-.subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg
+.subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd
 * int1: integrates in p2, holds in p1
-xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg ota
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg pd ota
 * int2: integrates in p1, holds in p2
-xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg ota
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg pd ota
 xnet vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb network
 .ends biquad
 

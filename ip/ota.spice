@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn out vbt vbp vbn vcasn vcg
+.subckt ota vdd vss inp inn out vbt vbp vbn vcasn vcg pd
 
 * input pair and tail
 xm5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7 $ 56 tail replicas, 560 ua, so gm1 outweighs the buffer's and mirror's noise
@@ -24,5 +24,8 @@ xcc na out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, large for low kt/c noise
 * output stage
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ narrow, so n1 sits at d1's level and the pair's drains match
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=4 nf=45 ad=53.36 as=53.36 pd=381.34 ps=381.34 $ 45 fingers of the vbp diode's 8/4 um, 450 ua, for the rising slew into cc and the load
+
+* power-down
+xpd n1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 low with the bias off, so xm6 lets go of out; small, for n1's capacitance and leakage
 
 .ends ota

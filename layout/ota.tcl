@@ -13,6 +13,7 @@ set sizes {
     xrf  {nfet_01v8 0.6 2 1}
     xm6  {nfet_01v8 60 0.5 6}
     xm7  {pfet_01v8 360 4 45}
+    xpd  {nfet_01v8 1 0.5 1}
 }
 # capacitors: width, length (um)
 set capacitors {
@@ -71,6 +72,7 @@ set mirror_block [plan_block [concat \
 set source_block [plan_block [plan_rows xm9 [single_rows xm9 vbn vss na 3 vss]] vss right]
 set buffer_block [plan_block [plan_rows xm8 [single_rows xm8 vcg na n1 1 vss]] vss]
 set output_block [plan_block [plan_rows xm6 [single_rows xm6 n1 vss out 1 vss]] vss]
+set pd_block [plan_block [plan_rows xpd [single_rows xpd pd vss n1 1 vss]] vss]
 
 # xrf: one narrow finger whose strips leave past narrowed gate contacts
 proc plan_resistor {} {
@@ -113,7 +115,7 @@ set resistor_block [plan_resistor]
 # source sits under it, which keeps the out plate off the vbn gates.
 set gap 1.5
 set left_column {buffer_block source_block load_block resistor_block}
-set right_column {output_block mirror_block pair_block tail_block}
+set right_column {output_block pd_block mirror_block pair_block tail_block}
 set shared {vdd out n1 vss}
 
 # both columns start high enough to leave room below them for xcc's connections
@@ -124,7 +126,7 @@ set left_spans [spans $left_column]
 set right_spans [spans $right_column]
 
 # a port that no device uses still gets its labelled trunk, for the comparison to find
-set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg}
+set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd}
 set reach {}
 foreach net $ports {
     if {![dict exists $left_spans $net] && ![dict exists $right_spans $net]} {

@@ -1,0 +1,62 @@
+digbiquad wake: power-down held for 1 us with the clock running, then released
+.param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
+* clock level while it runs, and the release of power-down
+.param clkhigh={vdd} release=1u
+
+.include ../ip/digbiquad.spice
+.include adc.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vsgsrc vsgs 0 {vsg}
+rsg vsgs vsg 100
+vcmsrc vcms 0 {vcm}
+rcm vcms vcm 100
+* the reference and the adc on a supply of their own, so that i(vdd) is the ip's alone
+vref vref 0 {vdd}
+iiref vref iref 10u
+riref vref iref 1meg
+
+* clock
+vclk clks 0 pulse(0 {clkhigh} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+rclk clks clk 50
+
+* power-down from the operating point until the release, off the clock edges
+vpd pd 0 pwl(0 {vdd} {release+25n} {vdd} {release+26n} 0)
+
+* input at the signal ground
+rin vsgs vin 100
+
+xdut vdd 0 clk pd iref vsg vcm vin vout trk trkb digbiquad
+xadc vref 0 vout vsg trk trkb top bottom adc
+
+.options klu
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(vsg) v(vout) v(xdut.v1) v(top) v(bottom) v(trkb)
+tran 2n 9u 0 2n
+* supply power and parking over the last half microsecond of power-down
+meas tran ivdd avg i(vdd) from=0.5u to=1u
+let pd_power_uw = -ivdd * v(vdd)[0] * 1e6
+print pd_power_uw
+let dout = v(vout) - v(vsg)
+let dmid = v(xdut.v1) - v(vsg)
+meas tran park_out avg dout from=0.5u to=1u
+meas tran park_mid avg dmid from=0.5u to=1u
+let park_mv = max(abs(park_out), abs(park_mid)) * 1e3
+print park_mv
+let held = v(top) - v(bottom)
+let strobe = v(trkb)
+let supply = v(vdd)
+wrdata wake.txt held strobe supply
+* supply current in power-down with the clock held low
+alterparam clkhigh=0
+alterparam release=10u
+reset
+tran 2n 1u 0 2n
+meas tran ileak avg i(vdd) from=0.5u to=1u
+let pd_leak_ua = -ileak * 1e6
+print pd_leak_ua
+.endc
+.end
