@@ -46,6 +46,9 @@ meas tran park_out avg dout from=0.5u to=1u
 meas tran park_mid avg dmid from=0.5u to=1u
 let park_mv = max(abs(park_out), abs(park_mid)) * 1e3
 print park_mv
+meas tran iref_pd avg v(iref) from=0.5u to=1u
+let iref_pd_mv = iref_pd * 1e3
+print iref_pd_mv
 let held = v(top) - v(bottom)
 let strobe = v(trkb)
 let supply = v(vdd)

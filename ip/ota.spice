@@ -13,8 +13,8 @@ xm4 s4 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=2 nf=7 ad=6.96 as=6.96 pd=5
 
 * current buffer for the compensation
 xm8 n1 vcg na vss sky130_fd_pr__nfet_01v8 w=420 l=0.15 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38 $ weak inversion, for a low impedance at na and a fast buffer
-xm9 na vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 32 units of the vbn diode, 320 ua, long for low gm and flicker
-xm10 n1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=4 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86 $ 32 fingers of the vbp diode's 8/4 um, equals xm9; 4 um for low gm
+xm9 na vbn vss vss sky130_fd_pr__nfet_01v8 w=112 l=4 nf=28 ad=16.24 as=17.40 pd=120.12 ps=128.70 $ 28 units of the vbn diode, 280 ua, long for low gm and flicker; fewer slow the rising step
+xm10 n1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=4 nf=28 ad=32.48 as=34.80 pd=232.12 ps=248.70 $ 28 fingers of the vbp diode's 8/4 um, equals xm9; 4 um for low gm
 * xm10 takes vbp through its own rc filter. filtering the whole vbp line instead lets the output
 * couple through xm7's gate-drain capacitance into xm10 and bends the loop phase near 200 khz.
 xrf vbp vdd vbpf vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ triode resistor; 2 um gives the least noise at ff_hot, 243 uv against 248 uv at 0.5 and 20 um

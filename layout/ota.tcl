@@ -8,8 +8,8 @@ set sizes {
     xm3  {nfet_01v8_lvt 42 2 7}
     xm4  {nfet_01v8_lvt 42 2 7}
     xm8  {nfet_01v8 420 0.15 21}
-    xm9  {nfet_01v8 128 4 32}
-    xm10 {pfet_01v8 256 4 32}
+    xm9  {nfet_01v8 112 4 28}
+    xm10 {pfet_01v8 224 4 28}
     xrf  {nfet_01v8 0.6 2 1}
     xm6  {nfet_01v8 60 0.5 6}
     xm7  {pfet_01v8 360 4 45}

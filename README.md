@@ -16,7 +16,9 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers merged. The clock generator, switches and capacitor arrays are not drawn yet and are simulated from their schematics.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers merged. The clock generator, switches, capacitor arrays and power-down cell are not drawn yet and are simulated from their schematics.
+
+A power-down pin, pd, which the specification does not ask for, stops the bias and parks both integrator outputs at vsg. The cell `pdown` clamps iref and the bias lines, and a small device in each OTA holds its first-stage output low so that the output stage lets go.
 
 ![Drawn OTA](doc/ota_layout.png)
 
@@ -46,7 +48,7 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | THD, same, stretch | -63.6 dB | -66 dB max | ff_hot | model |
 | Model -3 dB frequency against the transistors | -0.29 % | ±3 % | ss_hot | model |
 
-Every binding row is met, and `signoff/pending` is empty. A power-down mode, which the specification does not ask for, is not built yet: a first attempt could not park the outputs without a pull-down inside the drawn OTA (`doc/failures.rst`). Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
+Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
 
 | Row of the project's own | Result | Limit | Worst at |
 |---|---|---|---|
@@ -56,6 +58,10 @@ Every binding row is met, and `signoff/pending` is empty. A power-down mode, whi
 | Start-up after a 1 us power-up ramp, samples within 5 mV | 3.25 us | 10 us max | ss_hot |
 | Output offset without mismatch | +1.6 mV | ±8 mV | ss_hot |
 | Least saturation margin of a conducting OTA device, 0.3 to 1.1 V out | 65 mV | 50 mV min | ss_cold |
+| Wake after power-down is released, samples within 5 mV | WAKE us | 10 us max | WAKEAT |
+| Supply power in power-down, clock running, reference excluded | PDP uW | 100 uW max | PDPAT |
+| Supply current in power-down, clock held low | PDL uA | 10 uA max | PDLAT |
+| Outputs from vsg in power-down | PARK mV | 10 mV max | PARKAT |
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.52 mW.
 
@@ -67,6 +73,7 @@ The settling bench steps int2 by 0.5 V through an 11-unit capacitor and the netw
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, 0 V |
 | clk | input | 10 MHz CMOS clock, 50 % duty |
+| pd | input | CMOS; high stops the bias and parks v1 and vout at vsg |
 | iref | input | 10 uA reference current, sunk by the IP |
 | vsg | input | 0.70 V signal ground |
 | vcm | input | 0.40 V OTA input common mode |
@@ -80,12 +87,13 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 | Cell | File | Ports |
 |---|---|---|
-| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg |
+| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg pd |
 | bias | ip/bias.spice | vdd vss iref vbt vbp vbn vcasn vcg |
 | clkgen | ip/clkgen.spice | vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb |
 | tgate | ip/tgate.spice | vdd vss a b en enb (a is the driven terminal) |
 | nswitch | ip/nswitch.spice | vss a b en (plate switches, both ends near vcm) |
 | caps | ip/caps.spice | vss and the top (t) and bottom (b) plates of CA, CB, C1 to C4 |
+| pdown | ip/pdown.spice | vdd vss pd iref vbt vbp vbn vcasn vcg v1 vout vsg |
 
 `ip/digbiquad.spice` holds the top level, the two integrators (`biquad`) and their capacitors and switches (`network`), which the integrator benches share. `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
 
@@ -144,6 +152,7 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 | switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 1.2 s |
 | clkgen | clock generator with its switch loads | 33 s | 23 s |
 | static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 8.2 s |
+| wake | whole filter in power-down for 1 us, then released, 9 us; then 1 us with the clock held | | WAKECPU s |
 | model | OTA and capacitor simulations, the Verilator model, the whole filter on four tones for 8 us | | 57 s |
 
 Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. The previous release simulated every cell from its schematic; the new benches simulate the drawn OTA and bias. The ratios below hold only between runs on one machine, because machines of this kind differ in speed by about three times.

@@ -29,14 +29,15 @@ with a = C1/CA, b = C3/CA, c = C2/CB and e = C4/CB. The capacitors are whole num
 | vdd | supply | 1.71 to 1.89 V | see the supply power row |
 | vss | supply | 0 V | |
 | clk | input | 10 MHz CMOS clock, rail to rail | one minimum inverter, about 5 fF |
-| iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners |
+| pd | input | power-down, CMOS, high to stop | an inverter and eight small gates, about 45 fF |
+| iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners, and 10 to 30 mV in power-down |
 | vsg | input | 0.70 V signal ground | the capacitor plates of both integrators and the ADC's bottom plate |
 | vcm | input | 0.40 V OTA input common mode | the integrators' plate switches |
 | vin | input | 0.3 to 1.1 V | C1, 1.02 pF, charged in p2 and returned to vsg in p1 |
 | vout | output | 0.3 to 1.1 V, valid at the falling edge of trk | the ADC's 2 pF array and its switches |
 | trk, trkb | output | track phase of the ADC sampler (p1e) and its complement | the ADC's switch gates |
 
-Every input was simulated through a source impedance of 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref from a 10 uA source with 1 MOhm in parallel. vsg and vcm each carry the switched charge of several picofarads every half period and must settle within about 10 ns, so either source needs a low impedance or a local decoupling capacitor of about 100 pF or more. That figure is a calculation from the switched capacitance, not a simulated limit. The pin voltage of iref comes from the operating point of the systematic-offset bench at each corner, and the clk pin's load is a calculation from its first inverter's gate area.
+Every input was simulated through a source impedance of 100 Ohm (vin, vsg, vcm) or 50 Ohm with 0.2 ns edges (clk), and iref from a 10 uA source with 1 MOhm in parallel. vsg and vcm each carry the switched charge of several picofarads every half period and must settle within about 10 ns, so either source needs a low impedance or a local decoupling capacitor of about 100 pF or more. That figure is a calculation from the switched capacitance, not a simulated limit. The pin voltage of iref comes from the operating point of the systematic-offset bench at each corner, and in power-down from the wake bench, and the loads of the clk and pd pins are calculations from their gate areas.
 
 The clock generator makes two non-overlapping phases from clk. p1 follows the high half of clk and p2 the low half, with a gap of at least @worst:clock_gap@ ns between them at every corner. Each phase must leave int2 at least @worst:settle@ ns to settle at @where:settle@, so the duty cycle of clk must stay within 45 to 55 %. That tolerance is a calculation from the settle row and was not simulated. The edge rate of clk is not critical because clkgen squares it. The benches use 0.2 ns edges.
 
@@ -54,6 +55,14 @@ vdd, vsg, vcm and iref may come up together, with the clock running. After 1 us 
 
 With the clock stopped, every switch holds its last state, both integrators hold their charge, and leakage moves the outputs slowly toward a rail. The current drawn from vsg, vcm and vin then stays under @worst:static_leak@ uA at every corner (static_leak row, with both outputs driven to each rail). A restart after a stopped clock was not simulated. Its recovery is expected to be that of power-up, because the integrators start from arbitrary levels in both cases.
 
+### Power-down
+
+pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input, and the clock may run or stop while it is high.
+
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 10 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), mostly the clock generator and the switch gates. With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the OTAs' large devices. Both outputs sit within @worst:park@ mV of vsg (park row, @where:park@).
+
+After pd falls, the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us later (wake row, @where:wake@), as after power-up. The benches hold pd low everywhere else. Entering power-down while the filter runs was not simulated, and the samples taken after pd rises are not valid.
+
 ### Anti-aliasing
 
 The filter samples vin at 10 MHz. Signals within 1 MHz of any multiple of 10 MHz fold into the passband with no attenuation from the filter, so the source must band-limit them. A continuous-time RC pole ahead of vin, placed to meet the channel's alias budget at 9 MHz, serves. Its resistance adds to the source impedance that C1 sees.
@@ -68,7 +77,7 @@ The filter samples vin at 10 MHz. Signals within 1 MHz of any multiple of 10 MHz
 | Model | model/digbiquad.sv | real-number SystemVerilog, runs under Verilator |
 | Benches | bench/ | plain ngspice decks, run by `signoff` at every corner |
 
-The clock generator, the switches and the capacitor arrays are not drawn yet, and every figure below simulates them from their schematics with junction areas and estimated wire loads. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
+The clock generator, the switches, the capacitor arrays and the power-down cell are not drawn yet, and every figure below simulates them from their schematics with junction areas and estimated wire loads. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
 
 ## Electrical characteristics
 
