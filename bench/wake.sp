@@ -34,7 +34,7 @@ xadc vref 0 vout vsg trk trkb top bottom adc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(vsg) v(vout) v(xdut.v1) v(top) v(bottom) v(trkb)
+save v(vdd) i(vdd) v(vsg) v(vout) v(xdut.v1) v(iref) v(top) v(bottom) v(trkb)
 tran 2n 9u 0 2n
 * supply power and parking over the last half microsecond of power-down
 meas tran ivdd avg i(vdd) from=0.5u to=1u
