@@ -84,7 +84,7 @@ Power-down
 ----------
 
 Outputs not parked with the bias stopped
-  A first power-down cell, outside the drawn cells, clamped iref, vcg, vbn and vcasn to vss and vbp and vbt to vdd, and parked v1 and vout at vsg through 1/0.5 um switches. With every bias line off, nothing holds the first-stage output n1 low, so xm6 stayed on and pulled vout to about 60 mV against the parking switch (-644 mV held sample at tt). Clamping vcg and vbn high instead would hold n1 low through xm8 and xm9, but the bias cell's xrbn, xnbc and xnb would then conduct from the vbn clamp to vss. That variant was not simulated. Each OTA now has a small pull-down on n1, gated by pd, drawn in the OTA's layout, and the clamps and parking switches sit in the pdown cell. In power-down both outputs then sit within PARK mV of vsg at every corner (wake bench).
+  A first power-down cell, outside the drawn cells, clamped iref, vcg, vbn and vcasn to vss and vbp and vbt to vdd, and parked v1 and vout at vsg through 1/0.5 um switches. With every bias line off, nothing holds the first-stage output n1 low, so xm6 stayed on and pulled vout to about 60 mV against the parking switch (-644 mV held sample at tt). Clamping vcg and vbn high instead would hold n1 low through xm8 and xm9, but the bias cell's xrbn, xnbc and xnb would then conduct from the vbn clamp to vss. That variant was not simulated. Each OTA now has a small pull-down on n1, gated by pd, drawn in the OTA's layout, and the clamps and parking switches sit in the pdown cell. In power-down both outputs then sit within 4.3 mV of vsg at every corner (wake bench, clean run of commit e9501e9).
 
 Layout
 ------

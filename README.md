@@ -22,48 +22,52 @@ A power-down pin, pd, which the specification does not ask for, stops the bias a
 
 ![Drawn OTA](doc/ota_layout.png)
 
-The drawn OTA measures 105.2 x 121.5 um (12,786 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror, its cascodes and the two vbp-family sources are interdigitated, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
+The drawn OTA measures 105.2 x 126.5 um (13,312 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror, its cascodes and the two vbp-family sources are interdigitated, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
 
 The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrical characteristics for the chip integrator.
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-25 on a clean clone of commit 41d4cb7, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit e9501e9, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
 | Passband gain, 100 kHz, typical | -0.01 dB | ±0.3 dB | tt | filter |
 | Passband gain, 100 kHz | -0.01 dB | ±0.3 dB | ss_hot | filter |
-| -3 dB frequency | 1.000 to 1.001 MHz | 0.94 to 1.06 MHz | ss_hot | filter |
-| Supply power, typical | 5.07 mW | 5.4 mW | tt | filter |
-| OTA DC gain at 0.70 V out | 69.6 dB | 60 dB min | ff_hot | ota_ac |
-| Phase margin, output integrator | 76.9 deg | 60 deg min | ff_hot | loop_out |
-| Phase margin, input integrator | 77.3 deg | 60 deg min | ff_hot | loop_in |
-| Settling to 0.1 % of a 0.5 V step, worst of four | 37.0 ns | 40 ns max | ss_hot | settle |
-| Output offset, mean ± 3 sigma of 30 samples | -7.3 to +5.7 mV | ±20 mV | tt | offset |
+| -3 dB frequency | 0.9996 to 1.0009 MHz | 0.94 to 1.06 MHz | ss_hot | filter |
+| Supply power, typical | 4.92 mW | 5.4 mW | tt | filter |
+| OTA DC gain at 0.70 V out | 69.7 dB | 60 dB min | ff_hot | ota_ac |
+| Phase margin, output integrator | 78.4 deg | 60 deg min | ff_hot | loop_out |
+| Phase margin, input integrator | 79.5 deg | 60 deg min | ff_hot | loop_in |
+| Settling to 0.1 % of a 0.5 V step, worst of four | 37.6 ns | 40 ns max | ss_hot | settle |
+| Output offset, mean ± 3 sigma of 30 samples | -5.6 to +4.2 mV | ±20 mV | tt | offset |
 | Integrated output noise (estimate) | 231 uV | 250 uV max | ff_hot | noise |
-| OTA unity-gain bandwidth, p1 load (stretch) | 80 MHz | 100 MHz min | ss_hot | ota_ac |
-| Drawn OTA area (reported) | 12,786 um2 | | | layout |
-| THD, 0.8 Vpp at 200 kHz, model | -63.6 dB | -60 dB max | ff_hot | model |
-| THD, same, stretch | -63.6 dB | -66 dB max | ff_hot | model |
-| Model -3 dB frequency against the transistors | -0.29 % | ±3 % | ss_hot | model |
+| OTA unity-gain bandwidth, p1 load (stretch) | 82 MHz | 100 MHz min | ss_hot | ota_ac |
+| Drawn OTA area (reported) | 13,312 um2 | | | layout |
+| THD, 0.8 Vpp at 200 kHz, model | -63.7 dB | -60 dB max | ff_hot | model |
+| THD, same, stretch | -63.7 dB | -66 dB max | ff_hot | model |
+| Model -3 dB frequency against the transistors | -0.24 % | ±3 % | ss_hot | model |
 
-Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.33 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.0 ns against 36 ns, both at the hot corners.
+Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.48 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.6 ns against 36 ns, both at the hot corners.
+
+The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down from 320 uA, which the margins allowed once every row was met. At tt the supply power fell from 5.07 to 4.92 mW, and at ss_hot settling rose from 37.0 to 37.6 ns. The phase margins rose by 1.5 to 2.5 degrees, and noise, gain and offset barely moved. 24 units would have saved 0.31 mW (4.76 mW) but settled in 38.3 ns, which leaves 1.7 ns for the parasitics of the switches and capacitors that are not drawn yet. The slowest step in every run is the rise to 1.1 V, which xm7's 450 uA limits, so neither xm7 nor the input pair's tail has current to spare. The 24- and 28-unit figures come from `signoff sim` runs of settle, loop_out, loop_in, noise, ota_ac, systematic and margins at every corner and filter at tt, on 2026-12-25 on the machine of the CPU table below.
 
 | Row of the project's own | Result | Limit | Worst at |
 |---|---|---|---|
 | Non-overlap gap of the two phases | 1.24 ns | 0.5 ns min | ff_cold |
 | On-resistance of a signal-side switch, 0.3 to 1.1 V | 985 Ohm | 1 kOhm max | ss_cold |
 | Reference current with the clock held and the outputs at a rail | 4.0 uA | 10 uA max | ff_hot |
-| Start-up after a 1 us power-up ramp, samples within 5 mV | 3.25 us | 10 us max | ss_hot |
-| Output offset without mismatch | +1.6 mV | ±8 mV | ss_hot |
+| Start-up after a 1 us power-up ramp, samples within 5 mV | 3.05 us | 10 us max | ss_hot |
+| Output offset without mismatch | +1.7 mV | ±8 mV | ss_hot |
 | Least saturation margin of a conducting OTA device, 0.3 to 1.1 V out | 65 mV | 50 mV min | ss_cold |
-| Wake after power-down is released, samples within 5 mV | WAKE us | 10 us max | WAKEAT |
-| Supply power in power-down, clock running, reference excluded | PDP uW | 100 uW max | PDPAT |
-| Supply current in power-down, clock held low | PDL uA | 10 uA max | PDLAT |
-| Outputs from vsg in power-down | PARK mV | 10 mV max | PARKAT |
+| Wake after power-down is released, samples within 5 mV | 3.43 us | 10 us max | ss_hot |
+| Supply power in power-down, clock running, reference excluded | 76 uW | 100 uW max | ff_hot |
+| Supply current in power-down, clock held low | 6.2 uA | 10 uA max | ff_hot |
+| Outputs from vsg in power-down | 4.3 mV | 10 mV max | ss_hot |
 
-Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.52 mW.
+Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.37 mW.
+
+The power-down rows are the project's own, for a mode beyond the specification. The wake bench holds pd high from the operating point for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does. Its supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in that bench. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 51 uW here. With the clock held the supply current is off-state leakage: 5 nA at tt and 6.2 uA at ff_hot.
 
 The settling bench steps int2 by 0.5 V through an 11-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.1 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, and every row holds there (`doc/crossings.rst`, `make crossings`).
 
@@ -103,7 +107,7 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 `model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model.
 
-The model reads -63.6 to -76.4 dB of THD over the corners and falls 3 dB within 0.29 % of the transistors at every corner. On transistors at tt (`make thd`, gear integration with a 4 ns step limit, 558 CPU seconds) the ADC's held sample reads -82.5 dB and vout -81.1 dB, so the model overstates the distortion by about 11 dB there. For THD it is a conservative stand-in, not an agreeing one. The planted fault `tests/faults/xm6_two_fingers.patch` draws and netlists the output-stage sink xm6 with two fingers in place of six. Mid-swing gain still meets its row, but near 0.3 V out xm6 leaves saturation and the gain falls to 40 dB at ff_hot, so the thd row must fail. In the clean run the faults check read -44.7 dB at ff_hot, with three corners over the limit.
+The model reads -63.7 to -76.4 dB of THD over the corners and falls 3 dB within 0.24 % of the transistors at every corner. On transistors at tt (`make thd` on commit e9501e9, gear integration with a 4 ns step limit, about 9 CPU minutes) the ADC's held sample reads -83.4 dB and vout -81.5 dB, so the model, at -71.3 dB there, overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one. The planted fault `tests/faults/xm6_two_fingers.patch` draws and netlists the output-stage sink xm6 with two fingers in place of six. Mid-swing gain still meets its row, but near 0.3 V out xm6 leaves saturation and the gain falls to 40 dB at ff_hot, so the thd row must fail. In the clean run the faults check read -44.8 dB at ff_hot, with three corners over the limit.
 
 The filter has no synthesised logic, so it has no logic bench, flow or logic fault. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes and loads that only a transistor simulation shows.
 
@@ -152,14 +156,14 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 | switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 1.2 s |
 | clkgen | clock generator with its switch loads | 33 s | 23 s |
 | static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 8.2 s |
-| wake | whole filter in power-down for 1 us, then released, 9 us; then 1 us with the clock held | | WAKECPU s |
+| wake | whole filter in power-down for 1 us, then released, 9 us; then 1 us with the clock held | | 59 s |
 | model | OTA and capacitor simulations, the Verilator model, the whole filter on four tones for 8 us | | 57 s |
 
 Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. The previous release simulated every cell from its schematic; the new benches simulate the drawn OTA and bias. The ratios below hold only between runs on one machine, because machines of this kind differ in speed by about three times.
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (15 devices for the OTA) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. On a machine with 2 cores and three times slower, it would take about an hour.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. The wake bench added about 5 CPU minutes: the clean run of commit e9501e9 took 46.5 CPU minutes and 8.6 minutes on 8 cores. On a machine with 2 cores and three times slower, it would take about 70 minutes.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 

@@ -30,7 +30,7 @@ with a = C1/CA, b = C3/CA, c = C2/CB and e = C4/CB. The capacitors are whole num
 | vss | supply | 0 V | |
 | clk | input | 10 MHz CMOS clock, rail to rail | one minimum inverter, about 5 fF |
 | pd | input | power-down, CMOS, high to stop | an inverter and eight small gates, about 45 fF |
-| iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners, and 10 to 30 mV in power-down |
+| iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners, and 17 to 44 mV in power-down |
 | vsg | input | 0.70 V signal ground | the capacitor plates of both integrators and the ADC's bottom plate |
 | vcm | input | 0.40 V OTA input common mode | the integrators' plate switches |
 | vin | input | 0.3 to 1.1 V | C1, 1.02 pF, charged in p2 and returned to vsg in p1 |
@@ -59,7 +59,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input, and the clock may run or stop while it is high.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 10 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), mostly the clock generator and the switch gates. With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the OTAs' large devices. Both outputs sit within @worst:park@ mV of vsg (park row, @where:park@).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg (park row, @where:park@).
 
 After pd falls, the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us later (wake row, @where:wake@), as after power-up. The benches hold pd low everywhere else. Entering power-down while the filter runs was not simulated, and the samples taken after pd rises are not valid.
 
@@ -95,7 +95,7 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -82.5 dB and vout itself -81.1 dB, with the drawn OTA and bias extracted. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 11 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
+THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -83.4 dB and vout itself -81.5 dB, with the drawn OTA and bias extracted, on the same commit as the run below. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
 
 ## Plots
 
@@ -125,6 +125,6 @@ The model's output spectrum for a 0.8 Vpp, 200 kHz tone at the corner with the w
 
 ![Drawn OTA](ota_layout.png)
 
-The drawn OTA, 105.2 x 121.5 um.
+The drawn OTA, 105.2 x 126.5 um.
 
 Every figure and plot on this page comes from @run@.
