@@ -33,11 +33,15 @@ xadc vdd 0 vout vsg trk trkb top bottom adc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vins) v(vsgs) v(top) v(bottom) v(trk)
+save v(vins) v(vsgs) v(top) v(bottom) v(trk) v(xdut.p1) v(xdut.p2) v(xdut.p2e)
 tran 16n 8.1u 0 16n
 let input = v(vins) - v(vsgs)
 let output = v(top) - v(bottom)
 let strobe = v(trk)
-wrdata tones.txt input output strobe
+* the phases, for the time each integrator has to settle
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let p2e = v(xdut.p2e)
+wrdata tones.txt input output strobe p1 p2 p2e
 .endc
 .end

@@ -120,7 +120,8 @@ def model_figures(folder):
 
 
 def model_table(figures):
-    columns = [("gbw_mhz", "GBW, MHz"), ("slew_v_per_us", "Slew, V/us"), ("gain_db_at_030", "Gain at 0.3 V, dB"),
+    columns = [("gbw_mhz", "GBW, MHz"), ("slew_v_per_us", "Slew, V/us"), ("settle_window_ns", "Settling time left, ns"),
+               ("gain_db_at_030", "Gain at 0.3 V, dB"),
                ("gain_db_at_070", "Gain at 0.7 V, dB"), ("gain_db_at_110", "Gain at 1.1 V, dB"),
                ("thd_db", "THD, dB"), ("f3db_mhz", "Model -3 dB, MHz"),
                ("transistor_f3db_mhz", "Transistor -3 dB, MHz"), ("f3db_error_pct", "Error, %")]

@@ -37,8 +37,8 @@ THD_SKIP = 200
 # int1 samples vin at the end of p2 and the adc samples vout at the end of p1
 INPUT_PHASE = 0.98
 OUTPUT_PHASE = 0.49
-# the part of each phase left to settle, after the non-overlap gaps and edges
-SETTLE_MARGIN = 2e-9
+# each integrator's phase and its early copy, which opens the plate switch and ends the transfer
+PHASES = {"int2": ("p1", "strobe"), "int1": ("p2", "p2e")}
 
 NAMES = ("CA", "CB", "C1", "C2", "C3", "C4")
 
@@ -180,6 +180,25 @@ def capacitors(env):
     return caps
 
 
+def settle_window(table, phase, early):
+    """Mean time from the later rise of a phase and its early copy to the early copy's fall."""
+    columns = [table.real(phase), table.real(early)]
+    levels = [(column.min() + column.max()) / 2 for column in columns]
+    if not all(column.max() - column.min() > 0.5 for column in columns):
+        raise MeasurementError(f"{table.path}: {phase} or {early} does not switch")
+    rises = [wrdata.crossings(table.x, column, level, rising=True) for column, level in zip(columns, levels)]
+    falls = wrdata.crossings(table.x, columns[1], levels[1], rising=False)
+    windows = []
+    for start in rises[1]:
+        other = rises[0][np.abs(rises[0] - start) < 10e-9]
+        end = falls[falls > start]
+        if len(other) == 1 and len(end):
+            windows.append(end[0] - max(start, other[0]))
+    if len(windows) < 2:
+        raise MeasurementError(f"{table.path}: fewer than two whole phases of {phase}")
+    return float(np.mean(windows))
+
+
 def transistor_tones(env):
     text = (ROOT / "bench" / "tones.sp").read_text()
     title, body = text.split("\n", 1)
@@ -192,7 +211,9 @@ def transistor_tones(env):
     instants = tones.sample_instants(table, "strobe", TONE_SKIP, TONE_COUNT)
     source = tones.amplitudes(instants, np.interp(instants, table.x, table.real("input")), TONES)
     output = tones.amplitudes(instants, np.interp(instants, table.x, table.real("output")), TONES)
-    return [20 * np.log10(passed / given) for passed, given in zip(output, source)]
+    gains = [20 * np.log10(passed / given) for passed, given in zip(output, source)]
+    windows = {name: settle_window(table, *columns) for name, columns in PHASES.items()}
+    return gains, windows
 
 
 def parameter_file(path, parameters):
@@ -259,10 +280,10 @@ def main():
         fclk = env["fclk"]
         caps = capacitors(env)
         amplifier = ota(env)
-        transistor_gains = transistor_tones(env)
+        transistor_gains, windows = transistor_tones(env)
         parameters = {"ca": caps["CA"] * 1e15, "cb": caps["CB"] * 1e15, "c1": caps["C1"] * 1e15,
                       "c2": caps["C2"] * 1e15, "c3": caps["C3"] * 1e15, "c4": caps["C4"] * 1e15,
-                      "vsg": env["vsg"], "settle_s": 0.5 / fclk - SETTLE_MARGIN, **amplifier}
+                      "vsg": env["vsg"], "settle_s": min(windows.values()), **amplifier}
         ratios = {"a": caps["C1"] / caps["CA"], "b": caps["C3"] / caps["CA"],
                   "c": caps["C2"] / caps["CB"], "e": caps["C4"] / caps["CB"]}
         model_gains = model_tones(env["dir"], parameters, fclk)
@@ -277,7 +298,9 @@ def main():
         print(wrdata.figure(f"{name.lower()}_ff", caps[name] * 1e15, 2))
     print(wrdata.figure("gbw_mhz", amplifier["gbw_hz"] / 1e6, 2))
     print(wrdata.figure("slew_v_per_us", amplifier["slew_v_per_s"] / 1e6, 1))
-    print(wrdata.figure("settle_window_ns", parameters["settle_s"] * 1e9, 1))
+    for name, window in windows.items():
+        print(wrdata.figure(f"window_{name}_ns", window * 1e9, 2))
+    print(wrdata.figure("settle_window_ns", parameters["settle_s"] * 1e9, 2))
     for level, gain in zip(LEVELS, amplifier["gains"]):
         print(wrdata.figure(f"gain_db_at_{round(level * 100):03d}", 20 * math.log10(gain), 2))
     for tone, model_gain, transistor_gain in zip(TONES, model_gains, transistor_gains):

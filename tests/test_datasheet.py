@@ -27,7 +27,7 @@ def run_folder(tmp_path, table=None, values=None, model=True):
         for corner in datasheet.CORNERS:
             folder = spec / "model" / corner
             folder.mkdir(parents=True)
-            names = ["gbw_mhz", "slew_v_per_us", "gain_db_at_030", "gain_db_at_070", "gain_db_at_110",
+            names = ["gbw_mhz", "slew_v_per_us", "settle_window_ns", "gain_db_at_030", "gain_db_at_070", "gain_db_at_110",
                      "thd_db", "f3db_mhz", "transistor_f3db_mhz", "f3db_error_pct"]
             (folder / "command.log").write_text("tone 200 kHz: free text\n" +
                                                 "".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names)))
@@ -46,7 +46,7 @@ def test_rows_and_placeholders_are_filled(tmp_path, monkeypatch):
     assert "| OTA gain | 69.6 | 73.5 | 76.2 | dB | at least 60 | met | transistors, OTA and bias extracted |" in text
     assert "| Offset | -6.8 | 0.2 | 7.2 | mV |" in text
     assert "| THD | -71.2 | -71.2 | -71.2 | dB | at most -60 | met | model |" in text
-    assert "worst 69.6 at ff_hot, 6.5, run one" in text
+    assert "worst 69.6 at ff_hot, 7.5, run one" in text
     assert "| ff_hot | 1.5 | 2.5 |" in text
 
 

@@ -146,3 +146,35 @@ def test_missing_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL", tmp_path / "none")
     with pytest.raises(model.BenchError, match="not built"):
         run(tmp_path, parameters(), [0.0])
+
+
+def _phases(early_rise, phase_rise, early_fall, cycles=5, period=100e-9):
+    """A phase and its early copy as 0 to 1.8 V square waves with 0.2 ns edges."""
+    time = np.arange(0, cycles * period, 0.01e-9)
+    within = np.mod(time, period)
+
+    def wave(rise, fall):
+        return 1.8 * np.clip(np.minimum((within - rise) / 0.2e-9, (fall - within) / 0.2e-9), 0, 1)
+
+    columns = {"time": time, "phase": wave(phase_rise, early_fall + 1e-9), "early": wave(early_rise, early_fall),
+               "flat": np.full_like(time, 0.9)}
+    return model.wrdata.Table(Path("case.txt"), "time", columns)
+
+
+def test_settle_window_runs_from_the_later_rise_to_the_early_fall():
+    # a rise crosses the middle 0.1 ns after it starts, a fall 0.1 ns before it ends
+    table = _phases(early_rise=5e-9, phase_rise=6e-9, early_fall=52e-9)
+    assert model.settle_window(table, "phase", "early") == pytest.approx(45.8e-9, abs=0.02e-9)
+    table = _phases(early_rise=6e-9, phase_rise=5e-9, early_fall=52e-9)
+    assert model.settle_window(table, "phase", "early") == pytest.approx(45.8e-9, abs=0.02e-9)
+
+
+def test_settle_window_refuses_missing_flat_and_short_records():
+    table = _phases(early_rise=5e-9, phase_rise=6e-9, early_fall=52e-9)
+    with pytest.raises(model.MeasurementError, match="no column"):
+        model.settle_window(table, "phase", "p2e")
+    with pytest.raises(model.MeasurementError, match="does not switch"):
+        model.settle_window(table, "phase", "flat")
+    short = _phases(early_rise=5e-9, phase_rise=6e-9, early_fall=52e-9, cycles=1)
+    with pytest.raises(model.MeasurementError, match="fewer than two"):
+        model.settle_window(short, "phase", "early")

@@ -9,6 +9,9 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                  +--------+  vbt vbp vbn vcasn vcg
    iref -------->|  bias  |------------------------------> both OTAs
                  +--------+
+                 +--------+  clamps on iref and the bias lines
+   pd ---------->| pdown  |------------------------------> parks v1 and vout at vsg
+                 +--------+
           C1 (p2)            C2 (p1)
    vin --||--+----[int1]--v1--||--+----[int2]--+--- vout ---> ADC switch + 2 pF
              |    CA             |   CB, C4   |
@@ -103,9 +106,9 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 ## Model
 
-`model/digbiquad.sv` is a real-number SystemVerilog model of the two integrators, one charge transfer a phase. Each transfer ends at the charge balance of its virtual ground with the OTA's finite gain at the new output level, taken from a table of gain against output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the 48 ns that each phase leaves. `model/digbiquad_tb.sv` runs it on a record of input samples under Verilator (`make model`).
+`model/digbiquad.sv` is a real-number SystemVerilog model of the two integrators, one charge transfer a phase. Each transfer ends at the charge balance of its virtual ground with the OTA's finite gain at the new output level, taken from a table of gain against output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the time that the phase leaves it. `model/digbiquad_tb.sv` runs it on a record of input samples under Verilator (`make model`).
 
-`model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model.
+`model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model. The time each phase leaves comes from that same transistor record: from the later rise of the phase and its early copy to the early copy's fall, the shorter of the two integrators' (46.4 ns at tt).
 
 The model reads -63.7 to -76.4 dB of THD over the corners and falls 3 dB within 0.24 % of the transistors at every corner. On transistors at tt (`make thd` on commit e9501e9, gear integration with a 4 ns step limit, about 9 CPU minutes) the ADC's held sample reads -83.4 dB and vout -81.5 dB, so the model, at -71.3 dB there, overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one. The planted fault `tests/faults/xm6_two_fingers.patch` draws and netlists the output-stage sink xm6 with two fingers in place of six. Mid-swing gain still meets its row, but near 0.3 V out xm6 leaves saturation and the gain falls to 40 dB at ff_hot, so the thd row must fail. In the clean run the faults check read -44.8 dB at ff_hot, with three corners over the limit.
 

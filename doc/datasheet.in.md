@@ -9,6 +9,9 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                  +--------+  vbt vbp vbn vcasn vcg
    iref -------->|  bias  |------------------------------> both OTAs
                  +--------+
+                 +--------+  clamps on iref and the bias lines
+   pd ---------->| pdown  |------------------------------> parks v1 and vout at vsg
+                 +--------+
           C1 (p2)            C2 (p1)
    vin --||--+----[int1]--v1--||--+----[int2]--+--- vout ---> ADC sampler
              |    CA             |   CB, C4   |
@@ -57,7 +60,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 ### Power-down
 
-pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input, and the clock may run or stop while it is high.
+pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input. The clock may keep running while pd is high, or be held low; both were simulated, and a clock held high was not.
 
 A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg (park row, @where:park@).
 
@@ -91,7 +94,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so it i
 
 ## Model
 
-The model computes each charge transfer from the charge balance at the integrator's virtual ground, with the OTA's finite gain at the new output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the part of the phase that the clock leaves. Its parameters come from simulations of the OTA and the capacitor arrays at each corner, in the same run as the rows above.
+The model computes each charge transfer from the charge balance at the integrator's virtual ground, with the OTA's finite gain at the new output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the part of the phase that the clock leaves. Its parameters come from simulations of the OTA and the capacitor arrays at each corner, in the same run as the rows above. The settling time left is read from the phases of the model bench's own transistor record of the filter: from the later rise of a phase and its early copy to the early copy's fall, the shorter of the two integrators'.
 
 @model@
 

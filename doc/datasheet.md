@@ -10,6 +10,9 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                  +--------+  vbt vbp vbn vcasn vcg
    iref -------->|  bias  |------------------------------> both OTAs
                  +--------+
+                 +--------+  clamps on iref and the bias lines
+   pd ---------->| pdown  |------------------------------> parks v1 and vout at vsg
+                 +--------+
           C1 (p2)            C2 (p1)
    vin --||--+----[int1]--v1--||--+----[int2]--+--- vout ---> ADC sampler
              |    CA             |   CB, C4   |
@@ -58,7 +61,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 ### Power-down
 
-pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input, and the clock may run or stop while it is high.
+pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input. The clock may keep running while pd is high, or be held low; both were simulated, and a clock held high was not.
 
 A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most 76.195 uW (pd_power row, ff_hot, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most 6.2081 uA (pd_leak row, ff_hot), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within 4.2835 mV of vsg (park row, ss_hot).
 
