@@ -31,7 +31,7 @@ The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrica
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit e9501e9, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit e7dee7a, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ Every time is the user CPU of one `signoff sim` run with one thread, measured on
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (15 devices for the OTA) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. The wake bench added about 5 CPU minutes: the clean run of commit e9501e9 took 46.5 CPU minutes and 8.6 minutes on 8 cores. On a machine with 2 cores and three times slower, it would take about 70 minutes.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. The wake bench adds about 5 CPU minutes: the clean runs of commits e9501e9 and e7dee7a took 46.5 and 49.6 CPU minutes and 8.6 and 9.1 minutes on 8 cores. On a machine with 2 cores and three times slower, a run would take about 75 minutes.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 
