@@ -1,7 +1,7 @@
-digbiquad wake: power-down held for 1 us with the clock running, then released
+digbiquad wake: power-down held for 1 us with the clock running, then released, vin at either end
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
-* clock level while it runs, and the release of power-down
-.param clkhigh={vdd} release=1u
+* clock level while it runs, the release of power-down, and the input level
+.param clkhigh={vdd} release=1u vinlevel=1.1
 
 .include ../ip/digbiquad.spice
 .include adc.spice
@@ -22,10 +22,13 @@ vclk clks 0 pulse(0 {clkhigh} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clks clk 50
 
 * power-down from the operating point until the release, off the clock edges
-vpd pd 0 pwl(0 {vdd} {release+25n} {vdd} {release+26n} 0)
+vpd pds 0 pwl(0 {vdd} {release+25n} {vdd} {release+26n} 0)
+rpd pds pd 50
 
-* input at the signal ground
-rin vsgs vin 100
+* input held at a level through its source impedance; the wake run at 1.1 v, where the
+* output's rising steps are slowest
+vinsrc vins 0 {vinlevel}
+rin vins vin 100
 
 xdut vdd 0 clk pd iref vsg vcm vin vout trk trkb digbiquad
 xadc vref 0 vout vsg trk trkb top bottom adc
@@ -44,8 +47,9 @@ let dout = v(vout) - v(vsg)
 let dmid = v(xdut.v1) - v(vsg)
 meas tran park_out avg dout from=0.5u to=1u
 meas tran park_mid avg dmid from=0.5u to=1u
-let park_mv = max(abs(park_out), abs(park_mid)) * 1e3
-print park_mv
+let park_high = max(abs(park_out), abs(park_mid))
+* a new run starts a new plot: the figure is carried over as a variable
+set park_high = $&park_high
 meas tran iref_pd avg v(iref) from=0.5u to=1u
 let iref_pd_mv = iref_pd * 1e3
 print iref_pd_mv
@@ -53,9 +57,19 @@ let held = v(top) - v(bottom)
 let strobe = v(trkb)
 let supply = v(vdd)
 wrdata wake.txt held strobe supply
+* parking with vin at the other end
+alterparam vinlevel=0.3
+alterparam release=10u
+reset
+tran 2n 1u 0 2n
+let dout = v(vout) - v(vsg)
+let dmid = v(xdut.v1) - v(vsg)
+meas tran park_out avg dout from=0.5u to=1u
+meas tran park_mid avg dmid from=0.5u to=1u
+let park_mv = max($park_high, max(abs(park_out), abs(park_mid))) * 1e3
+print park_mv
 * supply current in power-down with the clock held low
 alterparam clkhigh=0
-alterparam release=10u
 reset
 tran 2n 1u 0 2n
 meas tran ileak avg i(vdd) from=0.5u to=1u

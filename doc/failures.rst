@@ -84,7 +84,10 @@ Power-down
 ----------
 
 Outputs not parked with the bias stopped
-  A first power-down cell, outside the drawn cells, clamped iref, vcg, vbn and vcasn to vss and vbp and vbt to vdd, and parked v1 and vout at vsg through 1/0.5 um switches. With every bias line off, nothing holds the first-stage output n1 low, so xm6 stayed on and pulled vout to about 60 mV against the parking switch (-644 mV held sample at tt). Clamping vcg and vbn high instead would hold n1 low through xm8 and xm9, but the bias cell's xrbn, xnbc and xnb would then conduct from the vbn clamp to vss. That variant was not simulated. Each OTA now has a small pull-down on n1, gated by pd, drawn in the OTA's layout, and the clamps and parking switches sit in the pdown cell. In power-down both outputs then sit within 4.3 mV of vsg at every corner (wake bench, clean run of commit e9501e9).
+  A first power-down cell, outside the drawn cells, clamped iref, vcg, vbn and vcasn to vss and vbp and vbt to vdd, and parked v1 and vout at vsg through 1/0.5 um switches. With every bias line off, nothing holds the first-stage output n1 low, so xm6 stayed on and pulled vout to about 60 mV against the parking switch (-644 mV held sample at tt). Clamping vcg and vbn high instead would hold n1 low through xm8 and xm9, but the bias cell's xrbn, xnbc and xnb would then conduct from the vbn clamp to vss. That variant was not simulated. Each OTA now has a small pull-down on n1, gated by pd, drawn in the OTA's layout, and the clamps and parking switches sit in the pdown cell. In power-down both outputs then sit within 4.3 mV of vsg at every corner with vin at vsg (wake bench, clean run of commit e9501e9).
+
+Outputs parked off vsg with vin at an end
+  The first wake bench held vin at vsg. With vin at 1.1 V the running clock still charges C1 and C3 from vin and the floating virtual ground, and C3 and C4 carry that charge into vout every period, a few microamperes on average. Through the 2/0.5 um parking switch, about 3 kOhm, vout sat 15.4 mV above vsg at ss_hot and 12.8 mV at ss_cold, over the park row's 10 mV. The parking switches are now 10/0.5 um, and the bench parks with vin at 1.1 and 0.3 V: 3.3 mV at ss_hot.
 
 Layout
 ------
@@ -94,6 +97,9 @@ Extraction cell by cell
 
 Benches
 -------
+
+Crossings configuration left behind
+  When the margins bench moved to the extracted bias cell, the crossings configuration still listed the OTA alone for it, so its margins runs had no bias subcircuit and failed at every crossing, and its powerup bench still read the samples at 95 % of trkb's rise rather than at the bottom-plate edge. Neither runs in CI, so it showed only when the crossings report was rerun. Both now match the sign-off configuration.
 
 ADC reset overlapping the sample
   The first ADC model drove its reset gate with trkb, so the reset began while the sampling gate was still closing. The sample lost 12 % of its signal and the passband gain read -0.33 dB at tt. The reset now has its own timing well inside p2, and the passband reads +0.03 dB.

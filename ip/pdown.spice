@@ -14,8 +14,10 @@ xcvcas vcasn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * output parking
 * both outputs stay within 0.3 to 1.1 v while the switch is off, so its body on vss never conducts
-xpk1 v1 pd vsg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3 kohm at tt, against the network's clock kicks
-xpk2 vout pd vsg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpk1
+* with vin away from vsg the running clock still moves c3's and c4's charge into vout, a few
+* microamperes on average, so the switches are wide
+xpk1 v1 pd vsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ about 0.6 kohm at tt; 2 um left vout 15 mv off vsg at ss_hot
+xpk2 vout pd vsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ matches xpk1
 
 * estimated wire loads
 cwpd pd vss 10f

@@ -70,7 +70,7 @@ The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down fro
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.37 mW.
 
-The power-down rows are the project's own, for a mode beyond the specification. The wake bench holds pd high from the operating point for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does. Its supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in that bench. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 51 uW here. With the clock held the supply current is off-state leakage: 5 nA at tt and 6.2 uA at ff_hot.
+The power-down rows are the project's own, for a mode beyond the specification. The wake bench holds pd high from the operating point for 1 us with the clock running and vin at 1.1 V, then releases it, and reads the ADC's samples as the powerup bench does. It then holds pd with vin at 0.3 V, and the park row takes the larger offset from vsg of the two levels. With vin away from vsg the running clock still moves C3's and C4's charge into vout, a few microamperes on average, which the parking switches must absorb. Its supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in that bench. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 51 uW here. With the clock held the supply current is off-state leakage: 5 nA at tt and 6.2 uA at ff_hot.
 
 The settling bench steps int2 by 0.5 V through an 11-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.1 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, and every row holds there (`doc/crossings.rst`, `make crossings`).
 
@@ -159,7 +159,7 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 | switch | a tgate unit and a signal-side pair over 0.3 to 1.1 V | 0.8 s | 1.2 s |
 | clkgen | clock generator with its switch loads | 33 s | 23 s |
 | static | whole filter with the clock held, outputs driven to each rail | 6.4 s | 8.2 s |
-| wake | whole filter in power-down for 1 us, then released, 9 us; then 1 us with the clock held | | 59 s |
+| wake | whole filter in power-down for 1 us with vin at 1.1 V, then released, 9 us; 1 us in power-down with vin at 0.3 V; 1 us with the clock held | | 59 s |
 | model | OTA and capacitor simulations, the Verilator model, the whole filter on four tones for 8 us | | 57 s |
 
 Every time is the user CPU of one `signoff sim` run with one thread, measured on 2026-12-25 on one machine of this project's kind (8 cores of an AMD EPYC, 23 GB), the old and new benches in the same session. The previous release simulated every cell from its schematic; the new benches simulate the drawn OTA and bias. The ratios below hold only between runs on one machine, because machines of this kind differ in speed by about three times.

@@ -32,7 +32,7 @@ with a = C1/CA, b = C3/CA, c = C2/CB and e = C4/CB. The capacitors are whole num
 | vdd | supply | 1.71 to 1.89 V | see the supply power row |
 | vss | supply | 0 V | |
 | clk | input | 10 MHz CMOS clock, rail to rail | one minimum inverter, about 5 fF |
-| pd | input | power-down, CMOS, high to stop | an inverter and eight small gates, about 45 fF |
+| pd | input | power-down, CMOS, high to stop | an inverter and eight gates, about 110 fF |
 | iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners, and 17 to 44 mV in power-down |
 | vsg | input | 0.70 V signal ground | the capacitor plates of both integrators and the ADC's bottom plate |
 | vcm | input | 0.40 V OTA input common mode | the integrators' plate switches |
@@ -62,7 +62,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input. The clock may keep running while pd is high, or be held low; both were simulated, and a clock held high was not.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg (park row, @where:park@).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
 
 After pd falls, the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us later (wake row, @where:wake@), as after power-up. The benches hold pd low everywhere else. Entering power-down while the filter runs was not simulated, and the samples taken after pd rises are not valid.
 
