@@ -31,13 +31,13 @@ The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrica
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit e7dee7a, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA and bias cell are their extracted layouts, and the clock generator, switches and capacitors their schematics with junction areas and estimated wire loads, so signoff labels every row "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit e5f3a99, which ended in SIGNOFF PASS on both configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
 | Passband gain, 100 kHz, typical | -0.01 dB | ±0.3 dB | tt | filter |
 | Passband gain, 100 kHz | -0.01 dB | ±0.3 dB | ss_hot | filter |
-| -3 dB frequency | 0.9996 to 1.0009 MHz | 0.94 to 1.06 MHz | ss_hot | filter |
+| -3 dB frequency | 1.0004 to 1.0009 MHz | 0.94 to 1.06 MHz | ss_hot | filter |
 | Supply power, typical | 4.92 mW | 5.4 mW | tt | filter |
 | OTA DC gain at 0.70 V out | 69.7 dB | 60 dB min | ff_hot | ota_ac |
 | Phase margin, output integrator | 78.4 deg | 60 deg min | ff_hot | loop_out |
@@ -49,7 +49,7 @@ Each figure is the worst over the corners that its row names (tt; ss at 1.71 V a
 | Drawn OTA area (reported) | 13,312 um2 | | | layout |
 | THD, 0.8 Vpp at 200 kHz, model | -63.7 dB | -60 dB max | ff_hot | model |
 | THD, same, stretch | -63.7 dB | -66 dB max | ff_hot | model |
-| Model -3 dB frequency against the transistors | -0.24 % | ±3 % | ss_hot | model |
+| Model -3 dB frequency against the transistors | -0.24 % | ±3 % | ff_hot | model |
 
 Every binding row is met, and `signoff/pending` is empty. Two stretch rows are not met. The model's THD misses -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest (58 dB). The stretch row for the unity-gain bandwidth is not met either: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the 0.48 mW left under the power limit does not buy it. Two design targets of the OTA are missed narrowly: noise reads 231 uV against a target of 225 uV, and settling 37.6 ns against 36 ns, both at the hot corners.
 
@@ -66,7 +66,7 @@ The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down fro
 | Wake after power-down is released, samples within 5 mV | 3.43 us | 10 us max | ss_hot |
 | Supply power in power-down, clock running, reference excluded | 76 uW | 100 uW max | ff_hot |
 | Supply current in power-down, clock held low | 6.2 uA | 10 uA max | ff_hot |
-| Outputs from vsg in power-down | 4.3 mV | 10 mV max | ss_hot |
+| Outputs from vsg in power-down, vin at 0.3 or 1.1 V | 3.3 mV | 10 mV max | ss_hot |
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.37 mW.
 
@@ -166,7 +166,7 @@ Every time is the user CPU of one `signoff sim` run with one thread, measured on
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (15 devices for the OTA) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. The wake bench adds about 5 CPU minutes: the clean runs of commits e9501e9 and e7dee7a took 46.5 and 49.6 CPU minutes and 8.6 and 9.1 minutes on 8 cores. On a machine with 2 cores and three times slower, a run would take about 75 minutes.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The filter bench took 21 % of its old CPU time and the whole run 39 %, against goals of at most 40 % and half. The model bench and its planted fault add about 11 CPU minutes: the clean run of commit 41d4cb7 took 41.3 CPU minutes and 8.8 minutes on 8 cores, while a THD run shared the machine. The wake bench adds about 5 CPU minutes: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5, 49.6 and 47.2 CPU minutes and 8.6 to 9.1 minutes on 8 cores. On a machine with 2 cores and three times slower, a run would take about 75 minutes.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold.
 

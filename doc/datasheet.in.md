@@ -98,7 +98,7 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -83.4 dB and vout itself -81.5 dB, with the drawn OTA and bias extracted, on commit e9501e9, whose circuit is that of the run below. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
+THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -83.4 dB and vout itself -81.5 dB, with the drawn OTA and bias extracted, on commit e9501e9, whose circuit differs from that of the run below only in the width of the two power-down parking switches, which are off. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
 
 ## Plots
 
