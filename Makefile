@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	mkdir -p build/layout
-	@for cell in ota bias; do \
+	@for cell in ota bias caps tgate nswitch; do \
 	  rm -f build/layout/$$cell.gds; \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  if ! test -s build/layout/$$cell.gds || grep -q "^Error" build/layout/$$cell.log; then \
@@ -41,6 +41,7 @@ datasheet:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/caps.gds caps doc/caps_layout.png
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/digbiquad doc
@@ -59,7 +60,7 @@ filter:
 	signoff sim $(CONFIG) filter --corner $(CORNER)
 
 thd: layout
-	signoff sim bench/thd.toml thd --corner tt
+	signoff sim bench/thd.toml thd --corner $(CORNER)
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

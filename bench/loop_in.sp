@@ -34,10 +34,10 @@ rfeedback2 vout vg2 1g
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 
 * loop break at the output of int1's ota
-xota1 vdd 0 vcm vg1 break vbt vbp vbn vcasn vcg 0 ota
+xota1 vdd 0 vcm vg1 break vbt vbp vbn vcasn vcg 0 vdd ota
 vinject break v1 dc 0 ac 1
 iinject 0 break dc 0 ac 0
-xota2 vdd 0 vcm vg2 vout vbt vbp vbn vcasn vcg 0 ota
+xota2 vdd 0 vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd ota
 
 * early phases held with the delayed ones
 xnet vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1 p1b p2 p2b p2 p2b network

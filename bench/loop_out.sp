@@ -32,7 +32,7 @@ rfeedback vout vg2 1g
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 
 * loop break at the ota output
-xota vdd 0 vcm vg2 break vbt vbp vbn vcasn vcg 0 ota
+xota vdd 0 vcm vg2 break vbt vbp vbn vcasn vcg 0 vdd ota
 vinject break vout dc 0 ac 1
 iinject 0 break dc 0 ac 0
 

@@ -30,7 +30,7 @@ rin vins vin 100
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
-xcore vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg 0 biquad
+xcore vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg 0 vdd biquad
 xadc vdd 0 vout vsg p1e p1eb top bottom adc
 
 * clock line loads of the top level

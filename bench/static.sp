@@ -23,8 +23,8 @@ rclk clks clk 50
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
-xcore vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg 0 biquad
-xpdown vdd 0 0 iref vbt vbp vbn vcasn vcg v1 vout vsg pdown
+xcore vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg 0 vdd biquad
+xpdown vdd 0 0 pddb holdn1 iref vbt vbp vbn vcasn vcg v1 vout vsg vg1 vg2 vcm pdown
 
 * leakage from the virtual grounds to a rail, far above the real one, so that the outputs reach
 * the other rail within 2 us. a resistor never drives a node past its rail, as a current source would.

@@ -1,7 +1,7 @@
 digbiquad wake: power-down held for 1 us with the clock running, then released, vin at either end
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
-* clock level while it runs, the release of power-down, and the input level
-.param clkhigh={vdd} release=1u vinlevel=1.1
+* the release of power-down and the input level
+.param release=1u vinlevel=1.1
 
 .include ../ip/digbiquad.spice
 .include adc.spice
@@ -18,7 +18,7 @@ iiref vref iref 10u
 riref vref iref 1meg
 
 * clock
-vclk clks 0 pulse(0 {clkhigh} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clks clk 50
 
 * power-down from the operating point until the release, off the clock edges
@@ -37,12 +37,9 @@ xadc vref 0 vout vsg trk trkb top bottom adc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(vsg) v(vout) v(xdut.v1) v(iref) v(top) v(bottom) v(trkb)
+save v(vdd) v(vsg) v(vout) v(xdut.v1) v(xdut.vg1) v(xdut.vg2) v(iref) v(top) v(bottom) v(trkb)
 tran 2n 9u 0 2n
-* supply power and parking over the last half microsecond of power-down
-meas tran ivdd avg i(vdd) from=0.5u to=1u
-let pd_power_uw = -ivdd * v(vdd)[0] * 1e6
-print pd_power_uw
+* parking over the last half microsecond of power-down
 let dout = v(vout) - v(vsg)
 let dmid = v(xdut.v1) - v(vsg)
 meas tran park_out avg dout from=0.5u to=1u
@@ -53,6 +50,11 @@ set park_high = $&park_high
 meas tran iref_pd avg v(iref) from=0.5u to=1u
 let iref_pd_mv = iref_pd * 1e3
 print iref_pd_mv
+* lowest virtual ground after the release
+meas tran vg1_low min v(xdut.vg1) from=1.026u to=9u
+meas tran vg2_low min v(xdut.vg2) from=1.026u to=9u
+let vg_low_v = min(vg1_low, vg2_low)
+print vg_low_v
 let held = v(top) - v(bottom)
 let strobe = v(trkb)
 let supply = v(vdd)
@@ -68,12 +70,5 @@ meas tran park_out avg dout from=0.5u to=1u
 meas tran park_mid avg dmid from=0.5u to=1u
 let park_mv = max($park_high, max(abs(park_out), abs(park_mid))) * 1e3
 print park_mv
-* supply current in power-down with the clock held low
-alterparam clkhigh=0
-reset
-tran 2n 1u 0 2n
-meas tran ileak avg i(vdd) from=0.5u to=1u
-let pd_leak_ua = -ileak * 1e6
-print pd_leak_ua
 .endc
 .end

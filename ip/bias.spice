@@ -18,11 +18,11 @@ xp5r xr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10
 xpxr vbt vss xr xr sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, about 0.4 v overdrive
 
 * vbn diode, cascoded to the drain level of xm9
-xnbc vbnd vcgd nbm vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ eleven fingers of xm8 near its current density
+xnbc vbnd vcgd nbm vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 40 ua in 55 um, near xm8's 0.67 ua/um, so nbm sits at xm9's drain level
 xnb nbm vbnd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units of xm9
 
 * vcg stack
-xncg vcgd vcgd cgm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ three fingers of xm8 near its current density
+xncg vcgd vcgd cgm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 ua in 15 um, near xm8's 0.67 ua/um
 xncgb cgm vcgd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the drain voltage of xm9 near 0.4 v
 
 * vcasn stack

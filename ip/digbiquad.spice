@@ -10,8 +10,8 @@
 xbias vdd vss iref vbt vbp vbn vcasn vcg bias
 * trk and trkb are the early phase p1e and its complement
 xclk vdd vss clk p1 p1b trk trkb p2 p2b p2e p2eb clkgen
-xcore vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b trk trkb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd biquad
-xpdown vdd vss pd iref vbt vbp vbn vcasn vcg v1 vout vsg pdown
+xcore vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b trk trkb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg holdn1 pddb biquad
+xpdown vdd vss pd pddb holdn1 iref vbt vbp vbn vcasn vcg v1 vout vsg vg1 vg2 vcm pdown
 
 * estimated wire loads
 cw_p1 p1 vss 40f
@@ -25,11 +25,11 @@ cw_p2eb p2eb vss 20f
 cw_pd pd vss 30f
 .ends digbiquad
 
-.subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd
+.subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd pdb
 * int1: integrates in p2, holds in p1
-xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg pd ota
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg pd pdb ota
 * int2: integrates in p1, holds in p2
-xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg pd ota
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg pd pdb ota
 xnet vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb network
 .ends biquad
 

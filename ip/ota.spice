@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn out vbt vbp vbn vcasn vcg pd
+.subckt ota vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb
 
 * input pair and tail
 xm5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7 $ 56 tail replicas, 560 ua, so gm1 outweighs the buffer's and mirror's noise
@@ -26,6 +26,10 @@ xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=4 nf=45 ad=53.36 as=53.36 pd=381.34 ps=381.34 $ 45 fingers of the vbp diode's 8/4 um, 450 ua, for the rising slew into cc and the load
 
 * power-down
-xpd n1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 low with the bias off, so xm6 lets go of out; small, for n1's capacitance and leakage
+* xrf is an nmos and cannot pass vdd, so vbp at vdd left vbpf behind and xm10 sourcing into n1 for
+* microseconds, which turned xm6 fully on; xpdf lifts vbpf itself, and xpd sinks xm10's current
+* meanwhile
+xpdf vbpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts xcf's 4 pf by 1 v in about 20 ns
+xpd n1 pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds n1 under 0.1 v against xm10's 280 ua, so xm6 lets go of out
 
 .ends ota

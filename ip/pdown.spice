@@ -1,25 +1,62 @@
-.subckt pdown vdd vss pd iref vbt vbp vbn vcasn vcg v1 vout vsg
-* pd high stops the bias and parks both outputs at vsg. each ota holds its own n1 low.
-xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives two small gates
-xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+.subckt pdown vdd vss pd pddb holdn1 iref vbt vbp vbn vcasn vcg v1 vout vsg vg1 vg2 vcm
+* pd high stops the bias and parks both outputs at vsg; each ota lifts its own vbpf on pdb and holds
+* its own n1 low on holdn1. the parking switches close at once, while xm7 and the buffer still run
+* down: their 0.6 kohm then pull harder than a dying xm7 pushes, or xm9 drags the output through cc,
+* so both outputs move only toward vsg. parking after a delay left them free, and they left the range.
+* xcvbp lifts vbp at once, and the switches close at once. the rest of the bias and both n1 follow
+* about 2 ns later, once the switches conduct: with xm6 let go at once, xm7 lifted vout 45 mV, and
+* with the first stages stopped at once, xm6 pulled v1 80 mV down.
+* hold stays high after pd falls until vbp has come down far enough for xm7 to source: released
+* with the bias, the first stages woke long before vbp, and xm6 pulled both outputs to vss.
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives xcvbp and the hold gate
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
+
+* the rest of the bias follows about 2 ns later, with xpd
+xpdd1n pddb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns into xcvbt and both xpdf
+xpdd1p pddb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns
+xpdd2n pdd pddb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns into four clamps
+xpdd2p pdd pddb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns
 
 * bias clamps
 * iref to vss, so the reference diode and its mirrors stop; a reference left running flows here
-xciref iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds iref near 26 mv at 10 ua, tt
-xcvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbp to vdd stops xm7, xm10 and the bias mirrors
-xcvbt vbt pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the tail
-xcvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops xm9
-xcvcg vcg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the current buffer
-xcvcas vcasn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the cascodes
+xciref iref pdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds iref near 26 mv at 10 ua, tt
+xcvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 2 ma into xm7's two 12 pf gates, so they let go within 20 ns
+xcvbt vbt pddb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the tail
+xcvbn vbn pdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops xm9
+xcvcg vcg pdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the current buffer
+xcvcas vcasn pdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops the cascodes
+
+* hold = pd or not ready. ready rises once an xm7 unit carries three quarters of its current:
+* released at a fifth, the otas woke with their buffers weak and drove both outputs to vss
+xrdyp ready vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of xm7, 10 ua when the bias has settled
+xrdyn ready iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/4 of the reference diode, 7.5 ua
+xrdyr ready pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears ready in power-down, where iref is off
+xholdna hold pdb holdm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of pdb and ready
+xholdnb holdm ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with xholdna
+xholdpa hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts hold at once when pd rises
+xholdpb hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xholdpa
+xslow1n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns
+xslow1p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns
+xslow2n holdn1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns into both xpd
+xslow2p holdn1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns into both xpd
 
 * output parking
-* both outputs stay within 0.3 to 1.1 v while the switch is off, so its body on vss never conducts
-* with vin away from vsg the running clock still moves c3's and c4's charge into vout, a few
-* microamperes on average, so the switches are wide
-xpk1 v1 pd vsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ about 0.6 kohm at tt; 2 um left vout 15 mv off vsg at ss_hot
-xpk2 vout pd vsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ matches xpk1
+xpk1 v1 hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm at tt; short, because a 10/0.5 um channel kicked vout 20 mV up as it formed
+xpk2 vout hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpk1
+
+* virtual grounds held at vcm, so that each integrator wakes with no charge on its feedback
+* capacitor: woken from whatever charge the running clock had left there, the otas drove both
+* outputs to vss and pulled vg2 to -0.35 v
+xvg1 vg1 hold vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, for the junction on vg1; a few nanoamperes of leakage at ff_hot
+xvg2 vg2 hold vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xvg1
 
 * estimated wire loads
 cwpd pd vss 10f
-cwpdb pdb vss 5f
+cwpdb pdb vss 20f
+cwpddb pddb vss 10f
+cwpdd pdd vss 10f
+cwready ready vss 2f
+cwhold hold vss 20f
+cwholdb holdb vss 2f
+cwholdn1 holdn1 vss 10f
 .ends pdown

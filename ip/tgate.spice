@@ -2,8 +2,10 @@
 * signal-side switch: two of these in parallel. its wells follow a, the driven terminal, while the
 * gate is on, so the threshold does not rise with the signal, and go to the rails while it is off,
 * so that no body junction is forward-biased when a and b differ, a static clock included.
-xn a en b pw sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=20.58 $ p-well in deep n-well; the pair stays under 1 kohm at ss, -40 c
-xp a enb b nw sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=5.8 pd=20.58 ps=40.58 $ 2x nmos for the weaker hole mobility
+* the finger widths matter through the kit's size bins: with 2.5 um fingers in both devices the pair
+* reads 1.05 kohm at ss, -40 c; 5 um fingers in xn and 2 um in xp give 0.94 kohm.
+xn a en b pw sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.55 as=0.825 pd=10.62 ps=5.33 $ p-well in deep n-well; the pair stays under 1 kohm at ss, -40 c
+xp a enb b nw sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 ad=0.388 as=0.33 pd=2.788 ps=2.33 $ 2x nmos for the weaker hole mobility
 
 * p-well to a while on, to vss while off
 xpwn pw en a pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ well charge only, minimum size
@@ -13,21 +15,8 @@ xpwoff pw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * n-well to a while on, to vdd while off
 xnwp nw enb a nw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ well charge only, minimum size
 xnwn nw en a pw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries the bottom of the swing
-xnwoff nw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in an n-well of its own at vdd
+xnwoff nw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the deep n-well's vdd n-well, apart from the switched one
 
-* estimated well junctions
-* the p-well holds xn, xpwn, xnwn and a tap, about 2.9 x 5.7 um inside the deep n-well at vdd; the
-* n-well holds xp, xpwp, xnwp and a tap, about 2.5 x 10.4 um in the substrate. 9 and 14 ff are the
-* kit's pw2dn and ps2nw junctions at 0.7 v, tt, as fixed loads: a kit diode inside a subcircuit
-* does not netlist here.
-cjpw pw vdd 9f
-cjnw nw vss 14f
-
-* estimated wire loads
-cwa a vss 3f
-cwb b vss 3f
-cwen en vss 2f
-cwenb enb vss 2f
-cwpw pw vss 1f
-cwnw nw vss 1f
+* magic extracts the wells as area capacitance only, 4.6 ff pw to vdd and 5.8 ff nw to vss, against
+* the kit's junctions of about 18 and 16 ff for the drawn wells at mid-swing; the rest is not simulated.
 .ends tgate

@@ -173,8 +173,8 @@ def main(argv=None):
             mos, caps, others = parse(handle.read())
         with open(args.schematic) as handle:
             ports = ports_of(handle.read(), args.cell)
-        if not mos:
-            raise ValueError("no transistors in the extraction")
+        if not mos and not others:
+            raise ValueError("no devices in the extraction")
         text = write(args.cell, ports, args.extraction, merge_mos(mos), merge_caps(caps), merge_others(others))
     except (OSError, ValueError) as error:
         print(f"merge: {error}", file=sys.stderr)

@@ -13,7 +13,8 @@ set sizes {
     xrf  {nfet_01v8 0.6 2 1}
     xm6  {nfet_01v8 60 0.5 6}
     xm7  {pfet_01v8 360 4 45}
-    xpd  {nfet_01v8 1 0.5 1}
+    xpdf {pfet_01v8 4 0.5 1}
+    xpd  {nfet_01v8 4 0.15 1}
 }
 # capacitors: width, length (um)
 set capacitors {
@@ -52,27 +53,53 @@ foreach {first second} {s3 s4 s4 s3} {
     set units [shared_source vss [list [list d1 $first $more] [list d1 $second $fewer]]]
     lappend mirror_rows {*}[rows_of $units 100 vss]
 }
+
+# cascodes in one row of runs of two and five, which mirrors onto itself with the two devices
+# swapped. seven fingers each cannot balance exactly in one row; the diffusion breaks leave
+# the centroids 0.03 um apart.
 set cascode_units {}
-set parts [split_even [fingers xm3c] 3]
-set used {0 0}
-foreach kind {0 1 1 0 0 1} {
-    set part [lindex $parts [lindex $used $kind]]
-    lset used $kind [expr {[lindex $used $kind] + 1}]
-    if {$kind == 0} {
-        lappend cascode_units [finger_run vcasn s3 d1 $part]
+foreach {device count} {xm3c 2 xm4c 5 xm3c 5 xm4c 2} {
+    if {$device eq "xm3c"} {
+        lappend cascode_units [finger_run vcasn s3 d1 $count]
     } else {
-        lappend cascode_units [finger_run vcasn s4 n1 $part]
+        lappend cascode_units [finger_run vcasn s4 n1 $count]
     }
 }
+set cascode_rows [plan_rows xm3c [rows_of $cascode_units 100 vss]]
+
+# centroids of the cascode row
+set positions {}
+foreach finger [dict get [lindex $cascode_rows 0] fingers] gate [dict get [lindex $cascode_rows 0] gates] {
+    foreach source {s3 s4} {
+        if {$source in $finger} {
+            dict lappend positions $source [lindex $gate 0]
+        }
+    }
+}
+set centroids {}
+foreach source {s3 s4} {
+    set xs [dict get $positions $source]
+    if {[llength $xs] != [fingers xm3c]} {
+        error "the cascode row holds [llength $xs] fingers on $source, not [fingers xm3c]"
+    }
+    lappend centroids [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+lassign $centroids first second
+puts [format "cascode centroids %.3f and %.3f um" $first $second]
+if {abs($first - $second) > 0.05} {
+    error [format "the cascodes' centroids are %.3f um apart" [expr {abs($first - $second)}]]
+}
+
 set mirror_block [plan_block [concat \
     [plan_rows xm3 $mirror_rows] \
-    [plan_rows xm3c [rows_of $cascode_units 100 vss]]] vss]
+    $cascode_rows] vss]
 
-# current buffer, its current source and the output device
+# current buffer, its current source, the output device and the power-down switches
 set source_block [plan_block [plan_rows xm9 [single_rows xm9 vbn vss na 3 vss]] vss right]
 set buffer_block [plan_block [plan_rows xm8 [single_rows xm8 vcg na n1 1 vss]] vss]
 set output_block [plan_block [plan_rows xm6 [single_rows xm6 n1 vss out 1 vss]] vss]
 set pd_block [plan_block [plan_rows xpd [single_rows xpd pd vss n1 1 vss]] vss]
+set pdf_block [plan_block [plan_rows xpdf [single_rows xpdf pdb vdd vbpf 1 vdd]] vdd]
 
 # xrf: one narrow finger whose strips leave past narrowed gate contacts
 proc plan_resistor {} {
@@ -112,9 +139,10 @@ set resistor_block [plan_resistor]
 # blocks reach the trunks with metal2 bars; a net used on both sides has a trunk on each side,
 # joined across the channel in metal3, so that no bar from one side crosses one from the other.
 # xcc spans the foot of both columns, well below the input pair. the buffer rather than its
-# source sits under it, which keeps the out plate off the vbn gates.
+# source sits under it, which keeps the out plate off the vbn gates. xpdf sits above xrf, as
+# its well next to the load block's would stand 0.7 um off it, under the 1.27 um spacing.
 set gap 1.5
-set left_column {buffer_block source_block load_block resistor_block}
+set left_column {buffer_block source_block load_block resistor_block pdf_block}
 set right_column {output_block pd_block mirror_block pair_block tail_block}
 set shared {vdd out n1 vss}
 
@@ -126,7 +154,7 @@ set left_spans [spans $left_column]
 set right_spans [spans $right_column]
 
 # a port that no device uses still gets its labelled trunk, for the comparison to find
-set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd}
+set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb}
 set reach {}
 foreach net $ports {
     if {![dict exists $left_spans $net] && ![dict exists $right_spans $net]} {

@@ -62,6 +62,37 @@ module digbiquad #(
         return gain[LEVELS-1];
     endfunction
 
+    // input error that holds the output at vsg + y: the integral of 1/A from vsg, with A the
+    // incremental gain; A is linear between table levels, so each interval integrates exactly
+    function automatic real input_error(real y);
+        real from, to, sum, a, b, lo, hi, sign;
+        sign = y < 0.0 ? -1.0 : 1.0;
+        from = vsg < vsg + y ? vsg : vsg + y;
+        to = vsg < vsg + y ? vsg + y : vsg;
+        sum = 0.0;
+        if (from < level[0]) begin
+            sum += ((to < level[0] ? to : level[0]) - from) / gain[0];
+            from = level[0];
+        end
+        if (to > level[LEVELS-1]) begin
+            sum += (to - (from > level[LEVELS-1] ? from : level[LEVELS-1])) / gain[LEVELS-1];
+            to = level[LEVELS-1];
+        end
+        for (int i = 1; i < LEVELS; i++) begin
+            lo = from > level[i-1] ? from : level[i-1];
+            hi = to < level[i] ? to : level[i];
+            if (hi > lo) begin
+                a = gain_at(lo);
+                b = gain_at(hi);
+                if (a == b)
+                    sum += (hi - lo) / a;
+                else
+                    sum += (hi - lo) * $ln(b / a) / (b - a);
+            end
+        end
+        return -sign * sum;
+    endfunction
+
     // linear settling after slewing, from start toward target within the phase
     function automatic real settled(real start, real target, real feedback);
         real tau, error, linear_range, slewing;
@@ -77,30 +108,30 @@ module digbiquad #(
     endfunction
 
     // int2 in p1: CB and C4 in feedback, C2 brings v1
-    //   cb (e - y - e0 + y0) + c2 (e - v1) + c4 (e - y) = 0,  e = -y / A(y)
+    //   cb (e - y - e0 + y0) + c2 (e - v1) + c4 (e - y) = 0,  e = input_error(y)
     always @(negedge p1) begin
         real target, held_error, next;
         held_error = cb * (vg2 - vout) + c2 * v1;
         target = vout;
         for (int k = 0; k < 4; k++)
-            target = -held_error / ((cb + c4) + (cb + c2 + c4) / gain_at(vsg + target));
+            target = ((cb + c2 + c4) * input_error(target) - held_error) / (cb + c4);
         next = settled(vout, target, (cb + c4) / (cb + c2 + c4));
         vout <= next;
-        vg2 <= -next / gain_at(vsg + next);
+        vg2 <= input_error(next);
         vout_sampled <= next;
     end
 
     // int1 in p2: CA in feedback, C1 brings vin, C3 the output sampled at the end of p1
-    //   ca (e - u - e0 + u0) + c1 (e - vin) + c3 (e + y) = 0,  e = -u / A(u)
+    //   ca (e - u - e0 + u0) + c1 (e - vin) + c3 (e + y) = 0,  e = input_error(u)
     always @(negedge p2) begin
         real target, held_error, next;
         held_error = ca * (vg1 - v1) + c1 * vin - c3 * vout_sampled;
         target = v1;
         for (int k = 0; k < 4; k++)
-            target = -held_error / (ca + (ca + c1 + c3) / gain_at(vsg + target));
+            target = ((ca + c1 + c3) * input_error(target) - held_error) / ca;
         next = settled(v1, target, ca / (ca + c1 + c3));
         v1 <= next;
-        vg1 <= -next / gain_at(vsg + next);
+        vg1 <= input_error(next);
     end
 
 endmodule

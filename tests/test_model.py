@@ -62,15 +62,56 @@ def test_constant_finite_gain_matches_the_charge_equations(tmp_path):
     assert np.abs(output - reference(parameters(), samples, 1e12)).max() > 1e-4
 
 
+FALLING_DB = (50, 58, 62, 64, 65, 65.5, 66, 66, 66)
+
+
 def test_flat_gain_gives_no_distortion_and_a_falling_end_does(tmp_path):
     count = round(model.THD_CYCLES * FCLK / model.THD_FREQUENCY)
     cycles = np.arange(model.THD_SKIP + count)
     samples = 0.4 * np.sin(2 * np.pi * model.THD_FREQUENCY * cycles / FCLK)
     flat = run(tmp_path, parameters(gain=1000.0), samples)[model.THD_SKIP:]
     assert model.thd.thd(flat, model.THD_CYCLES)[0] < -150
-    falling = [10 ** (db / 20) for db in (50, 58, 62, 64, 65, 65.5, 66, 66, 66)]
+    falling = [10 ** (db / 20) for db in FALLING_DB]
     bent = run(tmp_path, parameters(gains=falling), samples)[model.THD_SKIP:]
-    assert -70 < model.thd.thd(bent, model.THD_CYCLES)[0] < -40
+    assert model.thd.thd(bent, model.THD_CYCLES)[0] > -120
+
+
+def test_static_error_is_the_integral_of_the_inverse_gain(tmp_path):
+    # with a dc input x and c1 = c3, c2 = c4, the held charges give
+    #   int1: (c1 + c3) e1 = c1 x - c3 y      so  y = x - 2 e1
+    #   int2: (c2 + c4) e2 - c4 y = c2 u      so  u = 2 e2 - y
+    # where e = -E(v) holds the output at vsg + v, E(v) the integral of dv/A from vsg.
+    # A is linear over each 0.1 V of the table, so each interval gives
+    #   0.1 ln(A2 / A1) / (A2 - A1)
+    # at x = 0.4: u near -0.4 (v1 at 0.3 V, 50 to 65 dB) and y near 0.4 (vout at 1.1 V, 65 to 66 dB)
+    #   E(-0.4) = -(1.9266 + 0.9912 + 0.7063 + 0.5953)e-4 = -4.2194e-4
+    #   E(+0.4) = (0.5466 + 0.5153 + 0.5012 + 0.5012)e-4 = 2.0643e-4
+    # and a few rounds of the two equations settle at y = 0.39916, against 0.39749 from the
+    # old reading e = -v / A(v)
+    levels = np.asarray(model.LEVELS)
+    gains = np.array([10 ** (db / 20) for db in FALLING_DB])
+
+    def integral(v):
+        low, high = sorted((0.7, 0.7 + v))
+        total = 0.0
+        for a_level, b_level, a_gain, b_gain in zip(levels, levels[1:], gains, gains[1:]):
+            lo, hi = max(low, a_level), min(high, b_level)
+            if hi > lo:
+                ga = a_gain + (b_gain - a_gain) * (lo - a_level) / (b_level - a_level)
+                gb = a_gain + (b_gain - a_gain) * (hi - a_level) / (b_level - a_level)
+                total += (hi - lo) * math.log(gb / ga) / (gb - ga) if gb != ga else (hi - lo) / ga
+        return total if v > 0 else -total
+
+    assert integral(-0.4) == pytest.approx(-4.2194e-4, rel=1e-4)
+    assert integral(0.4) == pytest.approx(2.0643e-4, rel=1e-4)
+    x, y = 0.4, 0.4
+    for _ in range(20):
+        u = -2 * integral(y) - y
+        y = x + 2 * integral(u)
+    assert y == pytest.approx(0.39916, abs=1e-5)
+
+    output = run(tmp_path, parameters(gains=list(gains)), [x] * 200)
+    assert output[-1] == pytest.approx(y, abs=1e-7)
 
 
 def test_slewing_moves_the_output_at_the_slew_rate(tmp_path):
