@@ -31,6 +31,12 @@ def natural(text):
     return value
 
 
+def figure_name(text):
+    if not text.isidentifier():
+        raise argparse.ArgumentTypeError(f"not a figure name: {text}")
+    return text
+
+
 def seconds(text):
     try:
         value = float(text)
@@ -101,6 +107,13 @@ def measure(args):
             raise MeasurementError(f"{args.output} carries no tone at {tone / 1e3:g} kHz")
         gains.append(20 * np.log10(passed / given))
 
+    if args.rejection:
+        rejections = [-gain for gain in gains]
+        lines = [wrdata.figure(f"{args.rejection}_{tone / 1e3:g}khz_db".replace(".", "p"), rejection, 2)
+                 for tone, rejection in zip(args.tones, rejections)]
+        lines.append(wrdata.figure(f"{args.rejection}_db", min(rejections), 2))
+        return lines
+
     f3db = corner(args.tones, gains)
     lines = [f"tone {tone / 1e3:g} kHz: gain {gain:.4f} dB" for tone, gain in zip(args.tones, gains)]
     lines.append(wrdata.figure("passband_db", gains[0], 4))
@@ -117,6 +130,9 @@ def main(argv=None):
     parser.add_argument("--hold", type=seconds, default=0.0,
                         help="seconds after each falling edge at which the output is read")
     parser.add_argument("--tones", required=True, type=tone_list, help="tone frequencies in Hz, comma-separated")
+    parser.add_argument("--rejection", type=figure_name, metavar="NAME",
+                        help="print each tone's rejection, the input over the output amplitude in dB, as "
+                             "NAME_<kHz>khz_db and the least as NAME_db, in place of the gain and corner")
     parser.add_argument("--skip", type=natural, default=20, help="samples dropped at the start")
     parser.add_argument("--count", type=natural, default=200, help="samples fitted")
     return wrdata.run("tones.py", measure, parser.parse_args(argv))

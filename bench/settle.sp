@@ -2,10 +2,10 @@ digbiquad settle: rising and falling 0.5 V steps of the output integrator in p1
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 
 * step cycles, and the step sources' excursions above vsg
-* the step capacitor meets the 22 units of CB and C4, so 11 units and about 1 v give 0.5 v. the
-* output sits about 10 mv higher in p2 than at the end of p1, so the rising step needs the larger
-* excursion.
-.param first=20 spacing=16 rise=1.018 fall=0.975
+* the step capacitor meets the 22 units of CB and C4, whose extracted units carry about 5 % more
+* than a lone kit unit, so 12 units and about 1 v give 0.5 v. the output sits about 10 mv higher in
+* p2 than at the end of p1, so the rising step needs the larger excursion.
+.param first=20 spacing=16 rise=0.987 fall=0.946
 .param t1={first/fclk} t2={(first+spacing)/fclk} t3={(first+2*spacing)/fclk} t4={(first+3*spacing)/fclk}
 
 .include ../ip/digbiquad.spice
@@ -54,7 +54,7 @@ vsteps1 step1s 0 pwl(0 {vsg}
 rstep2 step2s step2 100
 rstep1 step1s step1 100
 
-* step capacitor, switched as C4, with its top plate to vg2 in p1e and to vcm in p2e. its 1.1 pf
+* step capacitor, switched as C4, with its top plate to vg2 in p1e and to vcm in p2e. its 1.2 pf
 * on vg2 lowers int2's feedback factor below the filter's own, so these steps settle slower than
 * the filter's.
 xsts0 vdd 0 step1 lefts p1 p1b tgate
@@ -76,10 +76,11 @@ xcs7 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 xcs8 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 xcs9 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 xcs10 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcs11 rights lefts sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 
-* estimated plate and wire loads, as the caps and network cells carry
-cs_bottom lefts 0 40f
-cs_top rights 0 8f
+* estimated plate and wire loads of the step capacitor
+cs_bottom lefts 0 44f
+cs_top rights 0 9f
 cw_lefts lefts 0 5f
 cw_rights rights 0 5f
 

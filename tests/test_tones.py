@@ -215,3 +215,41 @@ def test_garbled_held_row(tmp_path, capsys):
     assert code == 1
     assert "line 7054" in err
     assert not figures(out)
+
+
+REJECTIONS = {100e3: 40.5, 300e3: 43.0, 700e3: 41.2, 1000e3: 40.8}
+
+
+def supply_recording(path, periods=130):
+    """ripple on the supply reaches the held output scaled down by each tone's rejection."""
+    time = np.arange(0, periods * 100 + 1) * 1e-9
+    within = np.mod(time, PERIOD)
+    trk = 1.8 * np.interp(within, [0, 1e-9, 3e-9, 47e-9, 49e-9, PERIOD], [0, 0, 1, 1, 0, 0])
+    ripple = sum(0.01 * np.sin(2 * np.pi * tone * time) for tone in REJECTIONS)
+    instants = np.floor(time / PERIOD) * PERIOD + 48e-9
+    held = 1e-3 + sum(0.01 * 10 ** (-rejection / 20) * np.sin(2 * np.pi * tone * instants + 0.3)
+                      for tone, rejection in REJECTIONS.items())
+    return write(path, [("time", time), ("ripple", ripple), ("output", held), ("strobe", trk)])
+
+
+def rejection_arguments(path, name="psrr"):
+    return [path, "--input", "ripple", "--output", "output", "--strobe", "strobe",
+            "--tones", ",".join(f"{tone:g}" for tone in REJECTIONS), "--skip", "30", "--count", "100",
+            "--rejection", name]
+
+
+def test_rejection_of_each_tone(tmp_path, capsys):
+    code, out, err = run(tones, rejection_arguments(supply_recording(tmp_path / "psrr.txt")), capsys)
+    assert code == 0, err
+    result = figures(out)
+    assert set(result) == {"psrr_db", "psrr_100khz_db", "psrr_300khz_db", "psrr_700khz_db", "psrr_1000khz_db"}
+    for tone, rejection in REJECTIONS.items():
+        assert result[f"psrr_{tone / 1e3:g}khz_db"] == pytest.approx(rejection, abs=0.01)
+    assert result["psrr_db"] == pytest.approx(min(REJECTIONS.values()), abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["psrr db", "1psrr", ""])
+def test_garbled_rejection_name(tmp_path, capsys, name):
+    code, out, err = run(tones, rejection_arguments(supply_recording(tmp_path / "psrr.txt", periods=40), name), capsys)
+    assert code == 2
+    assert not figures(out)
