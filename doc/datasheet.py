@@ -13,7 +13,7 @@ CONFIGS = [ROOT / "signoff" / "digbiquad.limits.toml", ROOT / "signoff" / "digbi
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PLACEHOLDER = re.compile(r"@(worst|where):(\w+)@")
-SCHEMATIC_BENCHES = {"clkgen", "switch"}
+SCHEMATIC_BENCHES = {"clkgen"}
 
 
 class DatasheetError(Exception):
@@ -72,7 +72,7 @@ def source(figure):
         return "layout"
     if bench in SCHEMATIC_BENCHES:
         return "schematic"
-    return "transistors, OTA and bias extracted"
+    return "transistors, drawn cells extracted"
 
 
 def spread(entries):

@@ -89,11 +89,38 @@ Outputs not parked with the bias stopped
 Outputs parked off vsg with vin at an end
   The first wake bench held vin at vsg. With vin at 1.1 V the running clock still charges C1 and C3 from vin and the floating virtual ground, and C3 and C4 carry that charge into vout every period, a few microamperes on average. Through the 2/0.5 um parking switch, about 3 kOhm, vout sat 15.4 mV above vsg at ss_hot and 12.8 mV at ss_cold, over the park row's 10 mV. The parking switches are now 10/0.5 um, and the bench parks with vin at 1.1 and 0.3 V: 3.3 mV at ss_hot.
 
+Outputs pulled to vss when power-down was entered from a running filter
+  With vin at 1.1 V and the clock running, pd rising in the middle of p1 pulled vout and v1 to about 60 mV and drew 3.4 mA peak from vsg, at tt and ff_hot (pdentry bench on the schematic, 0.9 mA on average over 0.5 us). xcvbp lifted vbp, but xm10's gate vbpf sits behind xrf, an NMOS whose gate is on vdd and which cannot pass vdd, so xm10 kept sourcing into n1 for microseconds against xpd's 1/0.5 um. xm6 turned fully on and joined vsg to vss through the parking switches. Each OTA now has xpdf, which lifts vbpf itself, and a 4/0.15 um xpd, which sinks xm10's current until it stops.
+
+Outputs left the range while the bias stopped
+  Four orders of the clamps were tried at tt, ss_cold and ff_hot with vin at 1.08 V, before the final one. Parking after a delay of 25 to 190 ns left both outputs free while the OTAs ran down: v1 fell to 0.03 to 0.25 V, because whenever n1 fell, na followed it through xm8 and xm9's current pulled the output down through Cc. Pulling n1 low at once with xm7 still running lifted vout to 1.74 V. Everything at once with the parking switches closed at once lifted vout to 1.43 V at ss_cold, until xcvbp was widened to 40/0.5 um so that xm7 lets go within about 20 ns. The parking switches now close at once, while xm7 and the buffer still run down, so that their current exceeds what a dying xm7 pushes or xm9 drags through Cc. The other clamps and both xpd follow about 2 ns later: with xm6 let go at once, xm7 lifted vout 45 mV in p2, and with the first stages stopped at once, xm6 pulled v1 80 mV down.
+
+Parking switches kicked the output as they closed
+  The 10/0.5 um parking switches' channel, formed as pd rose, took its charge from the outputs and lifted vout by about 20 mV in p2, where its node is light. They are now 4/0.15 um, with the same on-resistance and a ninth of the gate area.
+
+Outputs driven to vss when power-down was released
+  After pd fell, both outputs went to about 0 V and vg2 to -0.45 V for about 30 ns at ff_hot, near the plate switches' junction conduction at 125 C. The first stages woke within a few hundred nanoseconds, long before vbp had come down from vdd through its 32 pF, and xm6 pulled both outputs down. Holding n1 low and the outputs parked until a unit of xm7 conducted a fifth of its current did not help: vg1 sat at 0.59 V in power-down, wherever the running clock had left its charge, and the OTAs woke with their buffers weak. The virtual grounds are now held at vcm in power-down, and a detector in pdown holds n1 low and the outputs parked until one xm7 finger carries three quarters of its settled current, against three quarters of the reference diode.
+
 Layout
 ------
 
 Extraction cell by cell
   The first extraction script read the drawn OTA cell by cell, each generated device in a subcell of its own. The fingers' drain and source areas then no longer matched the layout: n1 carried 2.8 times its drawn junction area to vdd, the input pair's two drains differed by a factor of three, and the phase margins read 0.7 to 1.1 degrees lower than on signoff's own extraction at tt. The script now flattens the cell before it extracts, and every node's junction area and perimeter equal those of signoff's extraction; so do the figures of ota_ac, loop_out, loop_in, noise and settle at tt.
+
+Metal3 too near the MIM plates
+  The first capacitor arrays left 2.6 um between rows of units, with the bottom-plate wires, the top-plate straps and a via stack beside the plates. DRC found 250 faults of capm.11 (metal3 1.34 um from a MIM plate's edge) and capm.2b_a (1.2 um from another capacitor's bottom plate). The rows are now 4.0 um apart, with the wires 1.25 um from the plates, the straps 1.5 um from the north row and the vss stack in the middle of the gap between the arrays.
+
+Floating substrate under the arrays
+  With no tap, Magic left the arrays' substrate on a node of its own, joined to the circuit only through capacitance, which would float in simulation. A tap ring on vss now surrounds each array.
+
+Switch resistance moved by the finger width
+  The first drawn tgate had 2.5 um fingers in both signal devices, and its extraction read 1053 Ohm at ss_cold against 985 Ohm on the schematic, over the 1 kOhm limit. The same fingers written into the schematic read 1053.5 Ohm, so the layout was not the cause: the kit's models are binned by finger width. The signal NMOS now has 5 um fingers and the PMOS 2 um fingers, at the same total widths, and the extraction reads 937 Ohm.
+
+N-wells of one net too close
+  xpdf's block first sat straight above the load block, both n-wells on vdd and 0.7 um apart, which broke nwell.2a. The column's spacing is kept only between wells of different nets. xpdf now sits above xrf, whose block has no well.
+
+Merge refused a cell without transistors
+  layout/merge.py stopped on a cell with no transistor, so the capacitor arrays could not be merged. It now refuses only a cell with no device at all.
 
 Benches
 -------
@@ -106,6 +133,15 @@ ADC reset overlapping the sample
 
 Transient run twice
   The first filter deck had a .tran line and a run command in its control block, so ngspice simulated twice and the second pass lost the power measure. The analyses now sit in the control block only.
+
+Settling step short by 5 %
+  With the arrays extracted, each unit of CB and C4 carries about 5 % more capacitance than a lone kit unit, from its own plate-to-plate fringe and wiring, so the settle bench's 11-unit step capacitor brought 0.47 V instead of 0.5 V and every corner failed the 2 % check. The step capacitor is now 12 units, with excursions of 0.987 and 0.946 V.
+
+Supply rejection read through the solver's scatter
+  At ngspice's default tolerance the held samples scattered by about 100 uV rms from one period to the next, as much as the tones that 10 mV on vdd puts on them, and the rejection read up to 12 dB off at tt. With no ripple the scatter was 2.6 uV, because every period repeats the same time steps. With reltol=1e-4 it is 7 uV, and the figures agree with reltol=1e-5 within 0.25 dB, for about 2.7 times the CPU.
+
+Static error taken from the incremental gain
+  The model took the OTA's input error as y/A(y), with A the incremental gain of a small-signal run at each output level. The error that holds the output at vsg + y is the integral of dy/A from vsg, and y/A(y) was 1.9 to 2.2 times too large at 0.3 V out. The model read -71.3 dB of THD at tt and -63.7 dB at ff_hot against -83.4 dB on transistors at tt. It now integrates 1/A over its gain table, exactly on each interval where the table is linear.
 
 Settling step lost before p1
   The first settle bench injected its charge 0.5 ns after the clock edge, before p1 had closed its switches. With CB alone as feedback the output swung to 1.37 V, and the step that was left was 0.35 V. The charge now follows the p1 edge, as C2's and C4's charge does.
