@@ -122,3 +122,53 @@ The filter on transistors was reviewed against its benches, with runs that do no
      - serious
      - The filter, offset, powerup, thd and model benches read v(top) - v(bottom) at the middle of trk's fall, where the bottom-plate switch fixes the converted charge, and the ADC's requirement in the port table says that the ADC converts its bottom node's charge.
      - `make thd`; filter, offset and model benches
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter was read again, with short runs outside the project's scripts of mode changes, over-range input, settling, THD, noise and the model against transistors. The figures after each fix are from the `signoff run` of commit 426e9d9, with the OTA, bias, capacitor arrays, tgate and nswitch drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - pd rising in the middle of p1 with vin at 1.1 V and the clock running pulled vout and v1 to about 60 mV and drew 3.4 mA peak, 0.9 mA on average over 0.5 us, from vsg, whose pin fell to 0.36 V through 100 Ohm. xrf, an NMOS with its gate on vdd, cannot pass vdd to vbpf, so xm10 kept sourcing into n1 against the 1/0.5 um xpd, and xm6 joined vsg to vss through the parking switches.
+     - serious
+     - xpdf in each OTA lifts vbpf, and xpd is 4/0.15 um. vbp is lifted at once by a 40/0.5 um clamp and the parking switches close at once, while the rest of the bias and both n1 follow about 2 ns later (the failure log gives the orders that failed). The pdentry bench enters power-down in the middle of p1 and of p2 with vin at 1.08 V. Its rows read the outputs through a 5 ns mean between 0.319 and 1.090 V, and at most 0.63 mA into or out of vsg, against a limit of 1 mA written before the run (two outputs parked from the ends of the range through 0.6 kOhm draw about 0.65 mA each, of opposite signs).
+     - entry_low, entry_high and entry_vsg rows, every corner
+   * - 21
+     - The pd_power and pd_leak rows started in power-down from the operating point. Entered from a running filter, the supply current 0.5 to 1 us later was 83 uA at ff_hot, and with the clock held high in power-down 10.2 uA, which no row read.
+     - serious
+     - Both rows are read in the pdentry bench after entry from the running filter: power with the clock running, then the current with the clock held low and held high. They read 81 uW and 6.9 uA at ff_hot.
+     - pd_power and pd_leak rows
+   * - 22
+     - The model took the OTA's input error as y/A(y), with A the incremental gain. The error that holds the output at vsg + y is the integral of dy/A from vsg, and the model read -71.3 dB of THD at tt and -63.7 dB at ff_hot against about -83 and -76 dB on transistors.
+     - serious
+     - The model integrates 1/A over its gain table, exactly on each linear interval. tests/test_model.py derives the static output for a falling gain table by hand from the integral and checks the model against it. The model now reads -82.2 dB at tt and -75.8 dB at ff_hot.
+     - thd and thd_stretch rows; `make thd` at tt and ff_hot in the datasheet
+   * - 23
+     - 10 mV tones on vdd reached the output about 40 dB down, and no row read it.
+     - moderate
+     - The psrr bench sums 10 mV tones at 100, 300, 700 and 1000 kHz on vdd and fits them in the held samples, with reltol=1e-4 because the default scatter was as large as the tones. A stretch row prints the worst at each corner against a 40 dB target, which is missed at every corner, worst at ss_cold. The datasheet says so.
+     - psrr stretch row, every corner
+   * - 24
+     - After pd was released, both outputs went to about 0 V and vg2 to -0.45 V for about 30 ns at ff_hot, near the plate switches' junction conduction at 125 C.
+     - moderate
+     - The virtual grounds are held at vcm in power-down, and the outputs stay parked with n1 held low until a finger of xm7 carries three quarters of its settled current. The lowest virtual ground after release reads 0.137 V, at ss_cold.
+     - wake_ground row, every corner
+   * - 25
+     - Comments claimed what the netlist does not do (xcvbp, xnbc, xncg, xe1bn, xe1bp, xe2bn), and the xm3c/xm4c row put the two cascodes' centroids 1.27 um apart.
+     - minor
+     - The comments now say what each device drives or matches. The cascode row is one mirrored run of 2, 5, 5 and 2 fingers, whose centroids lie 0.028 um apart, and layout/ota.tcl stops if they differ by more than 0.05 um.
+     - reading; layout/ota.tcl's check
+   * - 26
+     - The settle bench brings its step through a capacitor on vg2 that the filter lacks, so its figure is a few nanoseconds pessimistic.
+     - note
+     - None needed. With the arrays extracted, the step capacitor is 12 units, and the figure stays pessimistic.
+     - settle row
