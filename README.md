@@ -19,13 +19,17 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc) and the bias cell are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers merged. The clock generator, switches, capacitor arrays and power-down cell are not drawn yet and are simulated from their schematics.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc), the bias cell, the capacitor arrays, the switch `tgate` and the plate switch `nswitch` are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers and units merged. The clock generator and the power-down cell are not drawn yet and are simulated from their schematics.
 
-A power-down pin, pd, which the specification does not ask for, stops the bias and parks both integrator outputs at vsg. The cell `pdown` clamps iref and the bias lines, and a small device in each OTA holds its first-stage output low so that the output stage lets go.
+A power-down pin, pd, which the specification does not ask for, stops the bias and parks both integrator outputs at vsg. The cell `pdown` lifts vbp and closes the parking switches at once, and about 2 ns later clamps the rest of the bias, while a device in each OTA lifts its filtered bias vbpf and another holds its first-stage output low, so that the output stage lets go. pdown holds both virtual grounds at vcm in power-down, and after pd falls it keeps the outputs parked until the output stage's bias has nearly settled.
 
 ![Drawn OTA](doc/ota_layout.png)
 
-The drawn OTA measures 105.2 x 126.5 um (13,312 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror, its cascodes and the two vbp-family sources are interdigitated, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
+The drawn OTA measures 105.2 x 129.5 um (13,628 um2) and the bias cell 131.0 x 148.1 um (19,412 um2), most of it the 7.2 pF line capacitors. The input pair is a common-centroid cross-quad, the mirror and the two vbp-family sources are interdigitated, the cascode row is one mirrored run whose two centroids lie 0.03 um apart, every row ends in dummies, and every block has its own guard ring with tap strips within 15 um of every device.
+
+![Capacitor arrays](doc/caps_layout.png)
+
+The capacitor arrays measure 251.4 x 95.7 um (24,064 um2). They are two grids of separate 7 um MIM units, int1's CA, C1 and C3 (44 units) and int2's CB, C2 and C4 (35 units), placed from a table in the script so that each capacitor's centroid lies on its array's centre (C2 and C4 0.08 unit pitches off), inside a ring of dummy units on vss. Top plates leave in metal4 on the north edge and bottom plates in metal3 on the south edge, and the two kinds of wire meet only at right angles. `tgate` measures 19.2 x 16.1 um, with its signal NMOS in a p-well inside deep n-well and its PMOS in an n-well of its own, both wells switched, and `nswitch` 2.4 x 4.0 um.
 
 The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrical characteristics for the chip integrator.
 
@@ -94,19 +98,19 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 | Cell | File | Ports |
 |---|---|---|
-| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg pd |
+| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb |
 | bias | ip/bias.spice | vdd vss iref vbt vbp vbn vcasn vcg |
 | clkgen | ip/clkgen.spice | vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb |
 | tgate | ip/tgate.spice | vdd vss a b en enb (a is the driven terminal) |
 | nswitch | ip/nswitch.spice | vss a b en (plate switches, both ends near vcm) |
 | caps | ip/caps.spice | vss and the top (t) and bottom (b) plates of CA, CB, C1 to C4 |
-| pdown | ip/pdown.spice | vdd vss pd iref vbt vbp vbn vcasn vcg v1 vout vsg |
+| pdown | ip/pdown.spice | vdd vss pd pddb holdn1 iref vbt vbp vbn vcasn vcg v1 vout vsg vg1 vg2 vcm |
 
 `ip/digbiquad.spice` holds the top level, the two integrators (`biquad`) and their capacitors and switches (`network`), which the integrator benches share. `ip/caps.spice` is written by `ip/caps.py` from the unit counts that `model/design.py` derives: CA 24, CB 9, C1 10, C2 13, C3 10 and C4 13 units of about 102 fF, whose rounded design falls 3 dB at 1.0003 MHz.
 
 ## Model
 
-`model/digbiquad.sv` is a real-number SystemVerilog model of the two integrators, one charge transfer a phase. Each transfer ends at the charge balance of its virtual ground with the OTA's finite gain at the new output level, taken from a table of gain against output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the time that the phase leaves it. `model/digbiquad_tb.sv` runs it on a record of input samples under Verilator (`make model`).
+`model/digbiquad.sv` is a real-number SystemVerilog model of the two integrators, one charge transfer a phase. Each transfer ends at the charge balance of its virtual ground, where the OTA's input error at the new output level is the integral of the inverse of its incremental gain from vsg to that level, over a table of gain against output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the time that the phase leaves it. `model/digbiquad_tb.sv` runs it on a record of input samples under Verilator (`make model`).
 
 `model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model. The time each phase leaves comes from that same transistor record: from the later rise of the phase and its early copy to the early copy's fall, the shorter of the two integrators' (46.4 ns at tt).
 
@@ -123,7 +127,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the model, runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. Other targets:
+`make test` builds the model, runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification and the project's own rows on the whole filter. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. `signoff/signal.toml` checks the drawn signal path, each cell alone on its extraction: DRC, LVS, the capacitor ratio error (at most 0.5 %, `bench/caps.sp`), the on-resistance of two tgate units in parallel over 0.3 to 1.1 V (at most 1 kOhm, `bench/switch.sp`) and of nswitch at 0.40 V (at most 1 kOhm, `bench/nswitch.sp`), and a planted layout fault (`tests/faults/caps_c3_unit_on_c1.patch`, one unit of C3 with its top plate wired to C1's) that LVS must catch. Other targets:
 
 | Target | Run |
 |---|---|
@@ -132,13 +136,13 @@ make test
 | `make corners BENCH=loop_out` | one bench at every corner |
 | `make mismatch` | the offset bench over its 30 mismatch samples at tt |
 | `make model` | builds the real-number model under Verilator into `build/model/` |
-| `make thd` | THD of a 0.8 Vpp, 200 kHz tone on transistors at tt, outside CI |
+| `make thd CORNER=ff_hot` | THD of a 0.8 Vpp, 200 kHz tone on transistors at one corner (tt by default), outside CI |
 | `make plots` | redraws the datasheet's plots from the last `signoff run` |
 | `make datasheet` | rewrites `doc/datasheet.md` from the last `signoff run` |
 | `make design` | the capacitor ratios, the rounded units and the noise gains |
 | `make caps` | rewrites `ip/caps.spice` |
-| `make layout` | draws the OTA and bias cell into `build/layout/` (also run by `make test`) |
-| `make layout-png` | redraws `doc/ota_layout.png` |
+| `make layout` | draws and extracts the OTA, bias cell, capacitor arrays, tgate and nswitch into `build/layout/` (also run by `make test`) |
+| `make layout-png` | redraws `doc/ota_layout.png` and `doc/caps_layout.png` |
 | `make crossings` | the blocks' shortest benches at the crossings of the specification's ranges, outside CI; rewrites `doc/crossings.rst` |
 
 ## Benches

@@ -32,7 +32,7 @@ with a = C1/CA, b = C3/CA, c = C2/CB and e = C4/CB. The capacitors are whole num
 | vdd | supply | 1.71 to 1.89 V | see the supply power row |
 | vss | supply | 0 V | |
 | clk | input | 10 MHz CMOS clock, rail to rail | one minimum inverter, about 5 fF |
-| pd | input | power-down, CMOS, high to stop | an inverter and eight gates, about 110 fF |
+| pd | input | power-down, CMOS, high to stop | two inverters and a small gate, about 60 fF with the estimated wire |
 | iref | input | 10 uA, sunk by the IP | the pin sits at 0.82 to 0.87 V over the corners, and 17 to 44 mV in power-down |
 | vsg | input | 0.70 V signal ground | the capacitor plates of both integrators and the ADC's bottom plate |
 | vcm | input | 0.40 V OTA input common mode | the integrators' plate switches |
@@ -60,11 +60,11 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 ### Power-down
 
-pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg. Clamps pull iref and the bias lines vbn, vcg and vcasn to vss and vbp and vbt to vdd, and a small device in each OTA holds its first-stage output low, so that the output stage lets go of its output. pd is a static CMOS input. The clock may keep running while pd is high, or be held low; both were simulated, and a clock held high was not.
+pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg, and holds both virtual grounds at vcm. pd may rise at any time while the filter runs. A clamp lifts vbp at once, so that each OTA's output source lets go within about 20 ns, and the parking switches close at once. About 2 ns later the other clamps pull iref, vbn, vcg and vcasn to vss and vbt to vdd, and each OTA lifts its filtered bias vbpf and holds its first-stage output low. Entered in the middle of p1 or of p2 with vin at 1.08 V, both outputs stay between @worst:entry_low@ and @worst:entry_high@ V, read through a 5 ns mean (entry_low and entry_high rows), and vsg sources or sinks at most @worst:entry_vsg@ mA (entry_vsg row, @where:entry_vsg@). pd is a static CMOS input. The clock may keep running while pd is high, or be held low or high.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. With the clock running, the IP draws at most @worst:pd_power@ uW (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most @worst:pd_power@ uW with the clock running (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low or high it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
 
-After pd falls, the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us later (wake row, @where:wake@), as after power-up. The benches hold pd low everywhere else. Entering power-down while the filter runs was not simulated, and the samples taken after pd rises are not valid.
+After pd falls, the bias restarts at once, but the outputs stay parked and each first-stage output held low until a finger of the output source carries three quarters of its settled current. The virtual grounds stay above @worst:wake_ground@ V (wake_ground row, @where:wake_ground@), and the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us after pd falls (wake row, @where:wake@). The samples taken while pd is high are not valid.
 
 ### Anti-aliasing
 
@@ -75,26 +75,26 @@ The filter samples vin at 10 MHz. Signals within 1 MHz of any multiple of 10 MHz
 | View | File | Notes |
 |---|---|---|
 | Schematic | ip/digbiquad.spice and the cells in ip/ | hand-written SPICE; ip/caps.spice is written by ip/caps.py |
-| Layout | layout/ota.tcl, layout/bias.tcl | Magic scripts that draw the OTA and the bias cell; `make layout` writes their GDS |
-| Extracted netlist | build/layout/ota.spice, build/layout/bias.spice | written by `make layout`, parallel fingers merged; not delivered as files |
+| Layout | layout/ota.tcl, bias.tcl, caps.tcl, tgate.tcl, nswitch.tcl | Magic scripts that draw the OTA, the bias cell, the capacitor arrays and the two switches; `make layout` writes their GDS |
+| Extracted netlist | build/layout/*.spice | written by `make layout`, parallel fingers and units merged; not delivered as files |
 | Model | model/digbiquad.sv | real-number SystemVerilog, runs under Verilator |
 | Benches | bench/ | plain ngspice decks, run by `signoff` at every corner |
 
-The clock generator, the switches, the capacitor arrays and the power-down cell are not drawn yet, and every figure below simulates them from their schematics with junction areas and estimated wire loads. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
+The clock generator and the power-down cell are not drawn yet, and every figure below simulates them from their schematics with junction areas and estimated wire loads. tgate's switched wells carry only the area capacitance that Magic extracts, about 5 and 6 fF, where the kit's junctions at 0.7 V come to about 18 and 16 fF. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
 
 ## Electrical characteristics
 
-The corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C with resistors and capacitors high, and ff at 1.89 V and -40 or 125 C with resistors and capacitors low. Typical is tt. Minimum and maximum are taken over the corners that a row names. The offset row gives the mean and the mean plus and minus three standard deviations of 30 mismatch samples at tt. The source column says whether a figure comes from the model, from transistors with the drawn OTA and bias extracted, from the schematic alone, or from the drawn layout.
+The corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C with resistors and capacitors high, and ff at 1.89 V and -40 or 125 C with resistors and capacitors low. Typical is tt. Minimum and maximum are taken over the corners that a row names. The offset row gives the mean and the mean plus and minus three standard deviations of 30 mismatch samples at tt. The source column says whether a figure comes from the model, from transistors with the drawn cells (OTA, bias, capacitor arrays, tgate and nswitch) extracted, from the schematic alone, or from the drawn layout.
 
 @characteristics@
 
-Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The model's THD misses its stretch target of -66 dB at both hot corners, where the OTA's gain at 0.3 V out is lowest.
+Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The supply rejection misses its 40 dB target at every corner: 10 mV on vdd reaches the held samples @worst:psrr@ dB down at @where:psrr@, so 100 mV of motor-drive ripple at the supply gives tones of about 3 mV there. The supply must be filtered or regulated for the IP where its ripple matters to the channel.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it is the sum of .noise runs of each integrator with its switches held, weighted by the sampled-data recurrences of the capacitor set, plus kT/C of each switched capacitor.
 
 ## Model
 
-The model computes each charge transfer from the charge balance at the integrator's virtual ground, with the OTA's finite gain at the new output level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the part of the phase that the clock leaves. Its parameters come from simulations of the OTA and the capacitor arrays at each corner, in the same run as the rows above. The settling time left is read from the phases of the model bench's own transistor record of the filter: from the later rise of a phase and its early copy to the early copy's fall, the shorter of the two integrators'.
+The model computes each charge transfer from the charge balance at the integrator's virtual ground. The OTA's input error at an output level is the integral of the inverse of its incremental gain from vsg to that level. The output then slews toward that value at the OTA's slew rate and settles with the time constant of the OTA's unity-gain frequency and the phase's feedback factor, for the part of the phase that the clock leaves. Its parameters come from simulations of the OTA and the capacitor arrays at each corner, in the same run as the rows above. The settling time left is read from the phases of the model bench's own transistor record of the filter: from the later rise of a phase and its early copy to the early copy's fall, the shorter of the two integrators'.
 
 @model@
 
@@ -128,6 +128,10 @@ The model's output spectrum for a 0.8 Vpp, 200 kHz tone at the corner with the w
 
 ![Drawn OTA](ota_layout.png)
 
-The drawn OTA, 105.2 x 126.5 um.
+The drawn OTA, 105.2 x 129.5 um.
+
+![Capacitor arrays](caps_layout.png)
+
+The capacitor arrays, 251.4 x 95.7 um: int1's CA, C1 and C3 on the left and int2's CB, C2 and C4 on the right, each inside a ring of dummy units.
 
 Every figure and plot on this page comes from @run@.
