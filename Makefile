@@ -39,9 +39,11 @@ model:
 datasheet:
 	$(PYTHON) doc/datasheet.py build/signoff/digbiquad --run "$(RUN)"
 
+# each capacitor array on its own, either side of the 9.6 um gap at x = 139.2 um
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota.gds ota doc/ota_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/caps.gds caps doc/caps_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/caps.gds caps doc/caps_int1.png --box=-7.7,-87.52,139.2,8.2
+	$(PYTHON_EXE) layout/picture.py build/layout/caps.gds caps doc/caps_int2.png --box=139.2,-87.52,243.7,8.2
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/digbiquad doc

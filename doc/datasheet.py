@@ -146,7 +146,8 @@ def fill(template, rows, table, values, figures, run):
 
     text = template.replace("@characteristics@", characteristics(rows, table, values))
     text = text.replace("@model@", model_table(figures))
-    text = text.replace("@thd_model_tt@", number(figures["tt"]["thd_db"]))
+    for corner in CORNERS:
+        text = text.replace(f"@thd_model_{corner}@", number(figures[corner]["thd_db"]))
     text = text.replace("@run@", run)
     text = PLACEHOLDER.sub(replace, text)
     left = re.findall(r"@\w[\w:]*@", text)

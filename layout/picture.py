@@ -18,6 +18,7 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("png", type=Path)
     parser.add_argument("--pixels", type=int, default=640)
+    parser.add_argument("--box", help="draw only this part of the cell, x1,y1,x2,y2 in um")
     args = parser.parse_args()
 
     layers = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -38,9 +39,16 @@ def main():
     view.max_hier()
     for node in view.each_layer():
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
-    view.zoom_fit()
-
     box = layout.cell(args.cell).dbbox()
+    if args.box:
+        try:
+            box = db.DBox(*(float(value) for value in args.box.split(",")))
+        except (TypeError, ValueError):
+            sys.exit(f"picture: {args.box} is not x1,y1,x2,y2")
+        view.zoom_box(box)
+    else:
+        view.zoom_fit()
+
     height = max(1, round(args.pixels * box.height() / box.width()))
     args.png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(args.png), args.pixels, height)

@@ -88,7 +88,7 @@ The corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C with resistors 
 
 @characteristics@
 
-Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The supply rejection misses its 40 dB target at every corner: 10 mV on vdd reaches the held samples @worst:psrr@ dB down at @where:psrr@, so 100 mV of motor-drive ripple at the supply gives tones of about 3 mV there. The supply must be filtered or regulated for the IP where its ripple matters to the channel.
+Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The supply rejection misses its 40 dB target at every corner: 10 mV on vdd reaches the held samples @worst:psrr@ dB down at @where:psrr@, so 100 mV of motor-drive ripple at the supply gives tones of about 3.5 mV there. The worst tone is the 1 MHz one at every corner but ss_cold, where it is the 700 kHz one. The supply must be filtered or regulated for the IP where its ripple matters to the channel.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it is the sum of .noise runs of each integrator with its switches held, weighted by the sampled-data recurrences of the capacitor set, plus kT/C of each switched capacitor.
 
@@ -98,7 +98,15 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured once on transistors at tt, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit. The ADC's held sample read -83.4 dB and vout itself -81.5 dB, with the drawn OTA and bias extracted, on commit e9501e9, whose circuit differs from that of the run below only in the width of the two power-down parking switches, which are off. The model reads @thd_model_tt@ dB at tt, so it overstates the distortion by about 12 dB. For THD it is a conservative stand-in, not an agreeing one, and the thd row holds on the transistors with more margin than the model shows.
+THD was also measured on transistors at tt and ff_hot, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit ce533fd, whose circuit is that of the run below.
+
+| THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
+|---|---|---|
+| model, this run | @thd_model_tt@ dB | @thd_model_ff_hot@ dB |
+| transistors, the ADC's held sample | -82.6 dB | -75.6 dB |
+| transistors, vout | -79.2 dB | -74.7 dB |
+
+The model agrees with the held sample within 0.4 dB at both corners. Distortion rises at the hot corners, where the OTA's gain at 0.3 V out is lowest.
 
 ## Plots
 
@@ -130,8 +138,12 @@ The model's output spectrum for a 0.8 Vpp, 200 kHz tone at the corner with the w
 
 The drawn OTA, 105.2 x 129.5 um.
 
-![Capacitor arrays](caps_layout.png)
+![int1's capacitor array](caps_int1.png)
 
-The capacitor arrays, 251.4 x 95.7 um: int1's CA, C1 and C3 on the left and int2's CB, C2 and C4 on the right, each inside a ring of dummy units.
+int1's array of CA, C1 and C3, 44 units inside a ring of dummy units, with top plates leaving north in metal4 and bottom plates south in metal3.
+
+![int2's capacitor array](caps_int2.png)
+
+int2's array of CB, C2 and C4, 35 units, drawn the same way. Both arrays form one cell of 251.4 x 95.7 um.
 
 Every figure and plot on this page comes from @run@.
