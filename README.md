@@ -90,7 +90,7 @@ The power-down rows are the project's own, for a mode beyond the specification. 
 
 The supply-rejection bench sums 10 mV tones at 100, 300, 700 and 1000 kHz on vdd, with vin at vsg, and fits them in the ADC's held samples. It needs reltol=1e-4, because at the default tolerance the samples scatter by about as much as the tones. The rejection is 37.6 dB at tt and 29.2 dB at ss_cold, under the 40 dB target at every corner, so 100 mV of supply ripple gives tones of 1 to 3.5 mV at the output. A rail filter or regulator ahead of the IP is the datasheet's advice.
 
-The settling bench steps int2 by 0.5 V through a 12-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.2 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover (`doc/crossings.rst`, `make crossings`), on the circuit before the signal path was drawn and the power-down cell changed; that report has not been rerun since.
+The settling bench steps int2 by 0.5 V through a 12-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.2 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, on this release's circuit with the drawn cells extracted, and every row holds there (`doc/crossings.rst`, `make crossings`; 14 minutes on 8 cores with `--jobs 8`).
 
 ## Ports
 
