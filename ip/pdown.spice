@@ -1,11 +1,10 @@
 .subckt pdown vdd vss pd pddb holdn1 iref vbt vbp vbn vcasn vcg v1 vout vsg vg1 vg2 vcm
-* pd high stops the bias and parks both outputs at vsg; each ota lifts its own vbpf on pdb and holds
-* its own n1 low on holdn1. the parking switches close at once, while xm7 and the buffer still run
-* down: their 0.6 kohm then pull harder than a dying xm7 pushes, or xm9 drags the output through cc,
-* so both outputs move only toward vsg. parking after a delay left them free, and they left the range.
-* xcvbp lifts vbp at once, and the switches close at once. the rest of the bias and both n1 follow
-* about 2 ns later, once the switches conduct: with xm6 let go at once, xm7 lifted vout 45 mV, and
-* with the first stages stopped at once, xm6 pulled v1 80 mV down.
+* pd high stops the bias, parks both outputs at vsg and holds both virtual grounds at vcm. xcvbp
+* lifts vbp and the switches close at once, while xm7 and the buffer still run down: the switches
+* then pull harder than a dying xm7 pushes, or xm9 drags the output through cc, so both outputs move
+* only toward vsg. about 2 ns later the rest of the bias stops, and each ota lifts its vbpf on pddb
+* and holds its n1 low on holdn1. parked after a delay, the outputs left the range; with n1 pulled
+* at once, xm7 lifted vout 45 mv; with the first stages stopped at once, xm6 pulled v1 80 mv down.
 * hold stays high after pd falls until vbp has come down far enough for xm7 to source: released
 * with the bias, the first stages woke long before vbp, and xm6 pulled both outputs to vss.
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives xcvbp and the hold gate
@@ -41,7 +40,7 @@ xslow2n holdn1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xslow2p holdn1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns into both xpd
 
 * output parking
-xpk1 v1 hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm at tt; short, because a 10/0.5 um channel kicked vout 20 mV up as it formed
+xpk1 v1 hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm at tt; short, because a 10/0.5 um channel kicked vout 20 mv up as it formed
 xpk2 vout hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpk1
 
 * virtual grounds held at vcm, so that each integrator wakes with no charge on its feedback
