@@ -126,7 +126,7 @@ The filter on transistors was reviewed against its benches, with runs that do no
 Review of the signed-off filter
 -------------------------------
 
-The signed-off filter was read again, with short runs outside the project's scripts of mode changes, over-range input, settling, THD, noise and the model against transistors. The figures after each fix are from the `signoff run` of commit 426e9d9, with the OTA, bias, capacitor arrays, tgate and nswitch drawn and extracted.
+The signed-off filter was read again, with short runs outside the project's scripts of mode changes, over-range input, settling, THD, noise and the model against transistors. The figures after each fix are from the clean `.ci/run` of commit f8a3115, with the OTA, bias, capacitor arrays, tgate and nswitch drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The signed-off filter was read again, with short runs outside the project's scri
    * - 24
      - After pd was released, both outputs went to about 0 V and vg2 to -0.45 V for about 30 ns at ff_hot, near the plate switches' junction conduction at 125 C.
      - moderate
-     - The virtual grounds are held at vcm in power-down, and the outputs stay parked with n1 held low until a finger of xm7 carries three quarters of its settled current. The lowest virtual ground after release reads 0.137 V, at ss_cold.
+     - The virtual grounds are held at vcm in power-down, and the outputs stay parked with n1 held low until a finger of xm7 carries three quarters of its settled current. The wake bench now enters power-down from the running filter, and the lowest virtual ground after release reads 0.144 V, at ss_cold.
      - wake_ground row, every corner
    * - 25
      - Comments claimed what the netlist does not do (xcvbp, xnbc, xncg, xe1bn, xe1bp, xe2bn), and the xm3c/xm4c row put the two cascodes' centroids 1.27 um apart.
