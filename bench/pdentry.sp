@@ -1,7 +1,8 @@
 digbiquad power-down entry: pd rises in p1 or in p2 while the filter runs near the top of its range
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
-* entry in the middle of p1 (clk high); the control block reads at fixed times for 10 mhz
-.param entry={20.25/fclk}
+* entry in the middle of p1 (clk high) and the input level; the control block reads at fixed times
+* for 10 mhz
+.param entry={20.25/fclk} vinlevel=1.08
 
 .include ../ip/digbiquad.spice
 .include adc.spice
@@ -25,9 +26,9 @@ rclk clkmux clk 50
 vpd pds 0 pwl(0 0 {entry} 0 {entry + 0.2n} {vdd})
 rpd pds pd 50
 
-* 20 mV inside the top of the range, so that v1 sits near 0.32 v and vout near 1.08 v, inside it
-* by more than their offset
-vinsrc vins 0 1.08
+* 20 mv inside the top of the range, so that v1 sits near 0.32 v and vout near 1.08 v, inside it
+* by more than their offset; then 20 mv inside the bottom, where the two swap
+vinsrc vins 0 {vinlevel}
 rin vins vin 100
 
 xdut vdd 0 clk pd iref vsg vcm vin vout trk trkb digbiquad
@@ -65,7 +66,19 @@ let mid = v(xdut.v1)
 wrdata entry_p2.txt out mid
 meas tran sink max i(vsgsrc) from=2.075u to=2.575u
 meas tran source min i(vsgsrc) from=2.075u to=2.575u
-let vsg_peak_ma = max($vsg_p1, max(sink, -source)) * 1e3
+let vsg_peak = max($vsg_p1, max(sink, -source))
+set vsg_p2 = $&vsg_peak
+* entry in the middle of p1 with vin near the bottom of the range
+alterparam entry={20.25/fclk}
+alterparam vinlevel=0.32
+reset
+tran 1n 2.525u 0 1n
+let out = v(vout)
+let mid = v(xdut.v1)
+wrdata entry_low.txt out mid
+meas tran sink max i(vsgsrc) from=2.025u to=2.525u
+meas tran source min i(vsgsrc) from=2.025u to=2.525u
+let vsg_peak_ma = max($vsg_p2, max(sink, -source)) * 1e3
 print vsg_peak_ma
 .endc
 .end

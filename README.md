@@ -71,7 +71,7 @@ The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down fro
 | Lowest virtual ground after power-down is released | +0.144 V | -0.3 V min | ss_cold |
 | Supply power in power-down entered from the running filter, clock running, reference excluded | 81 uW | 100 uW max | ff_hot |
 | Supply current in power-down, clock held low or high | 6.9 uA | 10 uA max | ff_hot |
-| Outputs while power-down is entered in p1 or p2, 5 ns mean | 0.319 to 1.090 V | 0.3 to 1.1 V | ff_hot |
+| Outputs while power-down is entered in p1 or p2, 5 ns mean | @ENTRYRANGE@ | 0.3 to 1.1 V | @ENTRYWHERE@ |
 | Current into or out of vsg while power-down is entered | 0.63 mA | 1 mA max | ff_cold |
 | Outputs from vsg in power-down, vin at 0.3 or 1.1 V | 0.32 mV | 10 mV max | ss_cold |
 | Supply rejection, 10 mV on vdd, worst of 100 kHz to 1 MHz (stretch) | 29.2 dB | 40 dB min | ss_cold |
@@ -86,7 +86,7 @@ The capacitor arrays' ratios are read by charge transfer into ideal virtual grou
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.37 mW.
 
-The power-down rows are the project's own, for a mode beyond the specification. The pdentry bench runs the filter with vin at 1.08 V, where v1 sits near 0.32 V and vout near 1.08 V, and raises pd in the middle of p1, and in a second run in the middle of p2. It reads both outputs through a 5 ns running mean for 0.5 us, because every switch edge kicks them for about a nanosecond (the running filter's own edges reach 1.19 V at ff_hot), and the largest current into or out of vsg, whose 1 mA limit is what parking both outputs from the ends of the range through their 0.6 kOhm switches draws, a tenth of a volt across the 100 Ohm source. It then reads the supply power with the clock running and the supply current with the clock held low and then high. The wake bench enters power-down from the filter running for half a microsecond with vin at 1.1 V, holds it for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does and the lowest voltage on either virtual ground. It then holds pd with vin at 0.3 V, and the park row takes the larger offset from vsg of the two levels. The supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in those benches. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 54 uW here.
+The power-down rows are the project's own, for a mode beyond the specification. The pdentry bench runs the filter with vin at 1.08 V, where v1 sits near 0.32 V and vout near 1.08 V, and raises pd in the middle of p1, and in a second run in the middle of p2. A third run raises it in p1 with vin at 0.32 V, where the two outputs swap ends. It reads both outputs through a 5 ns running mean for 0.5 us, because every switch edge kicks them for about a nanosecond (the running filter's own edges reach 1.19 V at ff_hot), and the largest current into or out of vsg, whose 1 mA limit is what parking both outputs from the ends of the range through their 0.6 kOhm switches draws, a tenth of a volt across the 100 Ohm source. It then reads the supply power with the clock running and the supply current with the clock held low and then high. The wake bench enters power-down from the filter running for half a microsecond with vin at 1.1 V, holds it for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does and the lowest voltage on either virtual ground. It then holds pd with vin at 0.3 V, and the park row takes the larger offset from vsg of the two levels. The supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in those benches. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 54 uW here.
 
 The supply-rejection bench sums 10 mV tones at 100, 300, 700 and 1000 kHz on vdd, with vin at vsg, and fits them in the ADC's held samples. It needs reltol=1e-4, because at the default tolerance the samples scatter by about as much as the tones. The rejection is 37.6 dB at tt and 29.2 dB at ss_cold, under the 40 dB target at every corner, so 100 mV of supply ripple gives tones of 1 to 3.5 mV at the output. A rail filter or regulator ahead of the IP is the datasheet's advice.
 
@@ -186,7 +186,7 @@ Every bench but margins is a plain ngspice deck in `bench/` and instantiates the
 | clkgen | clock generator with its switch loads | 29 s | 29 s |
 | static | whole filter with the clock held, outputs driven to each rail | 11 s | 12 s |
 | wake | whole filter running for 0.5 us with vin at 1.1 V, in power-down for 1 us, then released, 9.5 us; the same to the release with vin at 0.3 V | 69 s | 82 s |
-| pdentry | whole filter running with vin at 1.08 V, power-down entered in p1 (1.8 us) and in p2 (0.5 us) | | 49 s |
+| pdentry | whole filter running, power-down entered in p1 (1.8 us) and in p2 (0.5 us) with vin at 1.08 V, and in p1 with vin at 0.32 V (0.5 us) | | 64 s |
 | psrr | whole filter, four summed 10 mV tones on vdd, 100 samples after 30 cycles, reltol=1e-4 | | 207 s |
 | model | OTA and capacitor simulations, the Verilator model, the whole filter on four tones for 8 us | | 68 s |
 | caps, nswitch | each drawn cell alone (`signoff/signal.toml`) | | 2.4 s, 1.9 s |
