@@ -126,7 +126,7 @@ The filter on transistors was reviewed against its benches, with runs that do no
 Review of the signed-off filter
 -------------------------------
 
-The signed-off filter was read again, with short runs outside the project's scripts of mode changes, over-range input, settling, THD, noise and the model against transistors. The figures after each fix are from the clean `.ci/run` of commit f8a3115, with the OTA, bias, capacitor arrays, tgate and nswitch drawn and extracted.
+The signed-off filter was read again, with short runs outside the project's scripts of mode changes, over-range input, settling, THD, noise and the model against transistors. The figures after each fix are from the clean `.ci/run` of commit 641c0f8, with the OTA, bias, capacitor arrays, tgate and nswitch drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The signed-off filter was read again, with short runs outside the project's scri
    * - 20
      - pd rising in the middle of p1 with vin at 1.1 V and the clock running pulled vout and v1 to about 60 mV and drew 3.4 mA peak, 0.9 mA on average over 0.5 us, from vsg, whose pin fell to 0.36 V through 100 Ohm. xrf, an NMOS with its gate on vdd, cannot pass vdd to vbpf, so xm10 kept sourcing into n1 against the 1/0.5 um xpd, and xm6 joined vsg to vss through the parking switches.
      - serious
-     - xpdf in each OTA lifts vbpf, and xpd is 4/0.15 um. vbp is lifted at once by a 40/0.5 um clamp and the parking switches close at once, while the rest of the bias and both n1 follow about 2 ns later (the failure log gives the orders that failed). The pdentry bench enters power-down in the middle of p1 and of p2 with vin at 1.08 V, and of p1 with vin at 0.32 V. Its rows read the outputs through a 5 ns mean between @ENTRYLOW@ and @ENTRYHIGH@ V, and at most 0.63 mA into or out of vsg, against a limit of 1 mA written before the run (two outputs parked from the ends of the range through 0.6 kOhm draw about 0.65 mA each, of opposite signs).
+     - xpdf in each OTA lifts vbpf, and xpd is 4/0.15 um. vbp is lifted at once by a 40/0.5 um clamp and the parking switches close at once, while the rest of the bias and both n1 follow about 2 ns later (the failure log gives the orders that failed). The pdentry bench enters power-down in the middle of p1 and of p2 with vin at 1.08 V, and of p1 with vin at 0.32 V. Its rows read the outputs through a 5 ns mean between 0.318 and 1.090 V, and at most 0.63 mA into or out of vsg, against a limit of 1 mA written before the run (two outputs parked from the ends of the range through 0.6 kOhm draw about 0.65 mA each, of opposite signs).
      - entry_low, entry_high and entry_vsg rows, every corner
    * - 21
      - The pd_power and pd_leak rows started in power-down from the operating point. Entered from a running filter, the supply current 0.5 to 1 us later was 83 uA at ff_hot, and with the clock held high in power-down 10.2 uA, which no row read.

@@ -35,7 +35,7 @@ The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrica
 
 ## Results
 
-Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA, bias cell, capacitor arrays, tgate and nswitch are their extracted layouts, and the clock generator and power-down cell their schematics with junction areas and estimated wire loads, so signoff labels every row whose bench holds those two "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit f8a3115, which ended in SIGNOFF PASS on all three configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
+Each figure is the worst over the corners that its row names (tt; ss at 1.71 V and -40 or 125 C; ff at 1.89 V and -40 or 125 C). The OTA, bias cell, capacitor arrays, tgate and nswitch are their extracted layouts, and the clock generator and power-down cell their schematics with junction areas and estimated wire loads, so signoff labels every row whose bench holds those two "met on the schematic". The figures come from the `.ci/run` of 2026-12-26 on a clean clone of commit 641c0f8, which ended in SIGNOFF PASS on all three configurations, and `doc/datasheet.md` gives every row's minimum, typical and maximum from the same run.
 
 | Figure | Result | Limit | Worst at | Bench |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down fro
 | Lowest virtual ground after power-down is released | +0.144 V | -0.3 V min | ss_cold |
 | Supply power in power-down entered from the running filter, clock running, reference excluded | 81 uW | 100 uW max | ff_hot |
 | Supply current in power-down, clock held low or high | 6.9 uA | 10 uA max | ff_hot |
-| Outputs while power-down is entered in p1 or p2, 5 ns mean | @ENTRYRANGE@ | 0.3 to 1.1 V | @ENTRYWHERE@ |
+| Outputs while power-down is entered in p1 or p2, 5 ns mean | 0.318 to 1.090 V | 0.3 to 1.1 V | ss_cold, ff_hot |
 | Current into or out of vsg while power-down is entered | 0.63 mA | 1 mA max | ff_cold |
 | Outputs from vsg in power-down, vin at 0.3 or 1.1 V | 0.32 mV | 10 mV max | ss_cold |
 | Supply rejection, 10 mV on vdd, worst of 100 kHz to 1 MHz (stretch) | 29.2 dB | 40 dB min | ss_cold |
@@ -195,7 +195,7 @@ Every time is the user CPU of one `signoff sim` run with one thread, measured on
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (17 devices for the OTA, 7 for the 141 units of the capacitor arrays, 8 for a tgate) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765 and f8a3115 took 77.1 and 74.3 CPU minutes and 13.7 and 13.5 minutes on 8 cores, with nothing else on the machine. On a machine with 2 cores and three times slower, a run would take about 110 minutes, near CI's limit of 120.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765, f8a3115 and 641c0f8 took 74 to 83 CPU minutes and 13.5 to 14.6 minutes on 8 cores, with nothing else on the machine; the last also enters power-down with vin near the bottom of the range. On a machine with 2 cores and three times slower, a run would take about two hours, at CI's limit.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the layout and requires the pm_out row to fail; it reads 34.7 degrees at ff_cold. The planted fault `tests/faults/caps_c3_unit_on_c1.patch` wires the top plate of one C3 unit in the middle of int1's array to C1's track beside it, a slip of one stub; `signoff/signal.toml` requires LVS of the arrays to fail, and it does. A plain run of the ratio bench on that extraction reads 9.95 % at tt.
 
