@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the circuit was built is listed with its cause and its fix. Figures are from the schematic.
+Each failure met while the circuit was built is listed with its cause and its fix. Figures are from the netlists of the time: the schematics, and each cell's extraction once it was drawn.
 
 Clock generator
 ---------------
@@ -93,13 +93,16 @@ Outputs pulled to vss when power-down was entered from a running filter
   With vin at 1.1 V and the clock running, pd rising in the middle of p1 pulled vout and v1 to about 60 mV and drew 3.4 mA peak from vsg, at tt and ff_hot (pdentry bench on the schematic, 0.9 mA on average over 0.5 us). xcvbp lifted vbp, but xm10's gate vbpf sits behind xrf, an NMOS whose gate is on vdd and which cannot pass vdd, so xm10 kept sourcing into n1 for microseconds against xpd's 1/0.5 um. xm6 turned fully on and joined vsg to vss through the parking switches. Each OTA now has xpdf, which lifts vbpf itself, and a 4/0.15 um xpd, which sinks xm10's current until it stops.
 
 Outputs left the range while the bias stopped
-  Four orders of the clamps were tried at tt, ss_cold and ff_hot with vin at 1.08 V, before the final one. Parking after a delay of 25 to 190 ns left both outputs free while the OTAs ran down: v1 fell to 0.03 to 0.25 V, because whenever n1 fell, na followed it through xm8 and xm9's current pulled the output down through Cc. Pulling n1 low at once with xm7 still running lifted vout to 1.74 V. Everything at once with the parking switches closed at once lifted vout to 1.43 V at ss_cold, until xcvbp was widened to 40/0.5 um so that xm7 lets go within about 20 ns. The parking switches now close at once, while xm7 and the buffer still run down, so that their current exceeds what a dying xm7 pushes or xm9 drags through Cc. The other clamps and both xpd follow about 2 ns later: with xm6 let go at once, xm7 lifted vout 45 mV in p2, and with the first stages stopped at once, xm6 pulled v1 80 mV down.
+  Four orders of the clamps were tried at tt, ss_cold and ff_hot with vin at 1.08 V, before the final one. Parking after a delay of 25 to 190 ns left both outputs free while the OTAs ran down: v1 fell to 0.03 to 0.25 V, because whenever n1 fell, na followed it through xm8 and xm9's current pulled the output down through Cc. Pulling n1 low at once with xm7 still running lifted vout to 1.74 V. Everything at once with the parking switches closed at once lifted vout to 1.43 V at ss_cold, until xcvbp was widened to 40/0.5 um so that xm7 lets go within about 20 ns. Lifting vbp over about 10 ns instead, through a slow gate drive on xcvbp, left xm7 pushing after xm6 had let go, and vout reached 1.15 V at ss_hot. The parking switches now close at once, while xm7 and the buffer still run down, so that their current exceeds what a dying xm7 pushes or xm9 drags through Cc. The other clamps and both xpd follow about 2 ns later: with xm6 let go at once, xm7 lifted vout 45 mV in p2, and with the first stages stopped at once, xm6 pulled v1 80 mV down.
 
 Parking switches kicked the output as they closed
   The 10/0.5 um parking switches' channel, formed as pd rose, took its charge from the outputs and lifted vout by about 20 mV in p2, where its node is light. They are now 4/0.15 um, with the same on-resistance and a ninth of the gate area.
 
 Outputs driven to vss when power-down was released
   After pd fell, both outputs went to about 0 V and vg2 to -0.45 V for about 30 ns at ff_hot, near the plate switches' junction conduction at 125 C. The first stages woke within a few hundred nanoseconds, long before vbp had come down from vdd through its 32 pF, and xm6 pulled both outputs down. Holding n1 low and the outputs parked until a unit of xm7 conducted a fifth of its current did not help: vg1 sat at 0.59 V in power-down, wherever the running clock had left its charge, and the OTAs woke with their buffers weak. The virtual grounds are now held at vcm in power-down, and a detector in pdown holds n1 low and the outputs parked until one xm7 finger carries three quarters of its settled current, against three quarters of the reference diode.
+
+Wake held back for ever at ff_cold
+  The first detector of a settled vbp compared four fingers of xm7 against a 0.42/8 um NMOS with its gate on vdd. At ff_cold that NMOS sank about 15 uA, more than the fingers gave, so ready sat at 0.76 V and hold never fell: each OTA kept n1 low while xm7 ran, and both outputs sat near 1.8 V against the parking switches, with pd low (pdentry bench on the schematic). The detector now compares one finger of xm7 with three quarters of the reference diode, a ratio that holds at every corner, and pd clears it in power-down, where iref is off.
 
 Layout
 ------

@@ -82,11 +82,11 @@ The current buffer of each OTA runs at 280 uA (xm9 and xm10, 28 units), down fro
 | Signal switch, two tgate units, 0.3 to 1.1 V | 937 Ohm | 1 kOhm max | ss_cold |
 | Plate switch nswitch at 0.40 V | 938 Ohm | 1 kOhm max | ss_hot |
 
-The capacitor arrays' ratios are read by charge transfer into ideal virtual grounds on the extraction. Each top plate also carries capacitance to everything but its own capacitor, which `bench/caps.sp` prints beside the ratios: 63 fF on CA's top plate (vg1), 53 and 38 fF on C1's and C3's, 38 fF on CB's (vg2), 35 and 38 fF on C2's and C4's. About 36 fF of CA's is to vss, and 14 and 7.5 fF to C1's and C3's top-plate wires, which sit beside it. That is more than the plan's budget of 20 fF a virtual ground, and it is simulated in every bench.
+The capacitor arrays' ratios are read by charge transfer into ideal virtual grounds on the extraction. Each top plate also carries capacitance to everything but its own capacitor, which `bench/caps.sp` prints beside the ratios (clean run of 641c0f8, the same at every corner, because signoff does not scale extracted wiring): 63 fF on CA's top plate (vg1), 53 and 38 fF on C1's and C3's, 38 fF on CB's (vg2), 35 and 38 fF on C2's and C4's. About 36 fF of CA's is to vss, and 14 and 7.5 fF to C1's and C3's top-plate wires, which sit beside it. That is more than the plan's budget of 20 fF a virtual ground, and it is simulated in every bench.
 
 Phase margin is the least over every 0 dB crossing of the loop gain, in both phases, with the output held at 0.30, 0.70, 0.95 and 1.10 V and v1 at its matching level. The noise figure is an estimate from .noise of each integrator with its switches held, plus kT/C of each switched capacitor, because ngspice has no periodic noise analysis. int2 is read across the ADC's capacitor and int1's hold phase across C2, where they are sampled. int1's integrating phase is read at its output, which counts its noise above the loop's bandwidth and so reads high. The weights come from the sampled-data recurrences of the rounded capacitor set (`make design`). The supply power is specified at the typical corner; at ff_hot (1.89 V) it reads 5.37 mW.
 
-The power-down rows are the project's own, for a mode beyond the specification. The pdentry bench runs the filter with vin at 1.08 V, where v1 sits near 0.32 V and vout near 1.08 V, and raises pd in the middle of p1, and in a second run in the middle of p2. A third run raises it in p1 with vin at 0.32 V, where the two outputs swap ends. It reads both outputs through a 5 ns running mean for 0.5 us, because every switch edge kicks them for about a nanosecond (the running filter's own edges reach 1.19 V at ff_hot), and the largest current into or out of vsg, whose 1 mA limit is what parking both outputs from the ends of the range through their 0.6 kOhm switches draws, a tenth of a volt across the 100 Ohm source. It then reads the supply power with the clock running and the supply current with the clock held low and then high. The wake bench enters power-down from the filter running for half a microsecond with vin at 1.1 V, holds it for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does and the lowest voltage on either virtual ground. It then holds pd with vin at 0.3 V, and the park row takes the larger offset from vsg of the two levels. The supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in those benches. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench puts at 49 uW at tt against 54 uW here.
+The power-down rows are the project's own, for a mode beyond the specification. The pdentry bench runs the filter with vin at 1.08 V, where v1 sits near 0.32 V and vout near 1.08 V, and raises pd in the middle of p1, and in a second run in the middle of p2. A third run raises it in p1 with vin at 0.32 V, where the two outputs swap ends. It reads both outputs through a 5 ns running mean for 0.5 us, because every switch edge kicks them for about a nanosecond (the running filter's own edges reach 1.19 V at ff_hot), and the largest current into or out of vsg, whose 1 mA limit is what parking both outputs from the ends of the range through their 0.6 kOhm switches draws, a tenth of a volt across the 100 Ohm source. It then reads the supply power with the clock running and the supply current with the clock held low and then high. The wake bench enters power-down from the filter running for half a microsecond with vin at 1.1 V, holds it for 1 us with the clock running, then releases it, and reads the ADC's samples as the powerup bench does and the lowest voltage on either virtual ground. It then holds pd with vin at 0.3 V, and the park row takes the larger offset from vsg of the two levels. The supply figures exclude the reference current and the ADC stand-in, which have a supply of their own in those benches. With the clock running nearly all of the power-down figure is the clock generator driving the switch gates, which the clkgen bench of the same run puts at 53.6 uW at tt against 54.5 uW here.
 
 The supply-rejection bench sums 10 mV tones at 100, 300, 700 and 1000 kHz on vdd, with vin at vsg, and fits them in the ADC's held samples. It needs reltol=1e-4, because at the default tolerance the samples scatter by about as much as the tones. The rejection is 37.6 dB at tt and 29.2 dB at ss_cold, under the 40 dB target at every corner, so 100 mV of supply ripple gives tones of 1 to 3.5 mV at the output. A rail filter or regulator ahead of the IP is the datasheet's advice.
 
@@ -128,7 +128,7 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 `model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model. The time each phase leaves comes from that same transistor record: from the later rise of the phase and its early copy to the early copy's fall, the shorter of the two integrators' (46.4 ns at tt).
 
-The model reads -75.8 to -86.9 dB of THD over the corners and falls 3 dB within 0.20 % of the transistors at every corner. On transistors (`make thd` at tt and ff_hot on commit ce533fd, gear integration with a 4 ns step limit, about 9 CPU minutes a corner) the ADC's held sample reads -82.6 dB at tt and -75.6 dB at ff_hot, and vout -79.2 and -74.7 dB. The model reads -82.2 and -75.8 dB at those corners, within 0.4 dB of the held sample.
+The model reads -75.8 to -86.9 dB of THD over the corners and falls 3 dB within 0.20 % of the transistors at every corner. On transistors with the drawn cells extracted (`make thd` at tt and ff_hot on commit ce533fd, gear integration with a 4 ns step limit, about 9 CPU minutes a corner) the ADC's held sample reads -82.6 dB at tt and -75.6 dB at ff_hot, and vout -79.2 and -74.7 dB. The model reads -82.2 and -75.8 dB at those corners, within 0.4 dB of the held sample.
 
 | THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
 |---|---|---|

@@ -62,7 +62,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg, and holds both virtual grounds at vcm. pd may rise at any time while the filter runs. A clamp lifts vbp at once, so that each OTA's output source lets go within about 20 ns, and the parking switches close at once. About 2 ns later the other clamps pull iref, vbn, vcg and vcasn to vss and vbt to vdd, and each OTA lifts its filtered bias vbpf and holds its first-stage output low. Entered in the middle of p1 or of p2 with vin at 1.08 V, or of p1 with vin at 0.32 V, both outputs stay between @worst:entry_low@ and @worst:entry_high@ V, read through a 5 ns mean (entry_low and entry_high rows), and vsg sources or sinks at most @worst:entry_vsg@ mA (entry_vsg row, @where:entry_vsg@). pd is a static CMOS input. The clock may keep running while pd is high, or be held low or high.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most @worst:pd_power@ uW with the clock running (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low or high it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most @worst:pd_power@ uW with the clock running (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench of the same run reads 53.6 uW at tt). With the clock held low or high it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
 
 After pd falls, the bias restarts at once, but the outputs stay parked and each first-stage output held low until a finger of the output source carries three quarters of its settled current. The virtual grounds stay above @worst:wake_ground@ V (wake_ground row, @where:wake_ground@), and the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us after pd falls (wake row, @where:wake@). The samples taken while pd is high are not valid.
 

@@ -63,7 +63,7 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg, and holds both virtual grounds at vcm. pd may rise at any time while the filter runs. A clamp lifts vbp at once, so that each OTA's output source lets go within about 20 ns, and the parking switches close at once. About 2 ns later the other clamps pull iref, vbn, vcg and vcasn to vss and vbt to vdd, and each OTA lifts its filtered bias vbpf and holds its first-stage output low. Entered in the middle of p1 or of p2 with vin at 1.08 V, or of p1 with vin at 0.32 V, both outputs stay between 0.31769 and 1.0896 V, read through a 5 ns mean (entry_low and entry_high rows), and vsg sources or sinks at most 0.62622 mA (entry_vsg row, ff_cold). pd is a static CMOS input. The clock may keep running while pd is high, or be held low or high.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most 81.235 uW with the clock running (pd_power row, ff_hot, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench reads 49 uW at tt). With the clock held low or high it draws at most 6.9382 uA (pd_leak row, ff_hot), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within 0.3178 mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, ss_cold, vin at either end).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most 81.235 uW with the clock running (pd_power row, ff_hot, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench of the same run reads 53.6 uW at tt). With the clock held low or high it draws at most 6.9382 uA (pd_leak row, ff_hot), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within 0.3178 mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, ss_cold, vin at either end).
 
 After pd falls, the bias restarts at once, but the outputs stay parked and each first-stage output held low until a finger of the output source carries three quarters of its settled current. The virtual grounds stay above 0.14355 V (wake_ground row, ss_cold), and the ADC's samples stay within 5 mV of their final value at most 3.727 us after pd falls (wake row, ss_hot). The samples taken while pd is high are not valid.
 
