@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	mkdir -p build/layout
-	@for cell in ota bias caps tgate nswitch; do \
+	@for cell in ota bias caps tgate nswitch clkgen pdown; do \
 	  rm -f build/layout/$$cell.gds; \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  if ! test -s build/layout/$$cell.gds || grep -q "^Error" build/layout/$$cell.log; then \

@@ -1,19 +1,22 @@
-clock generator phases under switch loads
+clock generator phases under the filter's switch loads
 .param vdd=1.8 fclk=10e6 vsg=0.70 vcm=0.40 cload=2e-12
 .csparam period={1/fclk}
 .csparam supply={vdd}
 
 .include ../ip/clkgen.spice
 .include ../ip/tgate.spice
+.include ../ip/nswitch.spice
+.include adc.spice
 
 vdd vdd 0 {vdd}
 vclk clock 0 pulse(0 {vdd} {0.25/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clock clk 50
 vlevel level 0 {vsg}
+vplate plate 0 {vcm}
 
 xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
 
-* signal-side switches, two units each
+* signal-side switches, eight units on each phase
 xload_p1_1 vdd 0 in_p1_1 out_p1_1 p1 p1b tgate
 xload_p1_2 vdd 0 in_p1_2 out_p1_2 p1 p1b tgate
 xload_p1_3 vdd 0 in_p1_3 out_p1_3 p1 p1b tgate
@@ -47,29 +50,48 @@ rload_p2_6 level in_p2_6 100
 rload_p2_7 level in_p2_7 100
 rload_p2_8 level in_p2_8 100
 
-* plate switches and the adc sampling switch
-xload_p1e_1 vdd 0 in_p1e_1 out_p1e_1 p1e p1eb tgate
-xload_p1e_2 vdd 0 in_p1e_2 out_p1e_2 p1e p1eb tgate
-xload_p1e_3 vdd 0 in_p1e_3 out_p1e_3 p1e p1eb tgate
-xload_p1e_4 vdd 0 in_p1e_4 out_p1e_4 p1e p1eb tgate
-rload_p1e_1 level in_p1e_1 100
-rload_p1e_2 level in_p1e_2 100
-rload_p1e_3 level in_p1e_3 100
-rload_p1e_4 level in_p1e_4 100
-xload_p2e_1 vdd 0 in_p2e_1 out_p2e_1 p2e p2eb tgate
-xload_p2e_2 vdd 0 in_p2e_2 out_p2e_2 p2e p2eb tgate
-rload_p2e_1 level in_p2e_1 100
-rload_p2e_2 level in_p2e_2 100
+* plate switches on the early phases, their ends near vcm
+xload_p1e_1 0 in_p1e_1 out_p1e_1 p1e nswitch
+xload_p1e_2 0 in_p1e_2 out_p1e_2 p1e nswitch
+xload_p1e_3 0 in_p1e_3 out_p1e_3 p1e nswitch
+xload_p1e_4 0 in_p1e_4 out_p1e_4 p1e nswitch
+xload_p1e_5 0 in_p1e_5 out_p1e_5 p1e nswitch
+rload_p1e_1 plate in_p1e_1 100
+rload_p1e_2 plate in_p1e_2 100
+rload_p1e_3 plate in_p1e_3 100
+rload_p1e_4 plate in_p1e_4 100
+rload_p1e_5 plate in_p1e_5 100
+xload_p2e_1 0 in_p2e_1 out_p2e_1 p2e nswitch
+xload_p2e_2 0 in_p2e_2 out_p2e_2 p2e nswitch
+xload_p2e_3 0 in_p2e_3 out_p2e_3 p2e nswitch
+xload_p2e_4 0 in_p2e_4 out_p2e_4 p2e nswitch
+xload_p2e_5 0 in_p2e_5 out_p2e_5 p2e nswitch
+rload_p2e_1 plate in_p2e_1 100
+rload_p2e_2 plate in_p2e_2 100
+rload_p2e_3 plate in_p2e_3 100
+rload_p2e_4 plate in_p2e_4 100
+rload_p2e_5 plate in_p2e_5 100
 
-* adc reset gate, on while trk is low
-xload_reset vdd 0 in_reset out_reset p1eb p1e tgate
-rload_reset level in_reset 100
+* the adc on p1e and p1eb as trk and trkb, on a supply of its own to keep its inverters out of power_uw
+vadc vadc 0 {vdd}
+xadc vadc 0 level level p1e p1eb top bottom adc
+
+* estimated wiring to the switches, as in ip/digbiquad.spice
+cw_p1 p1 0 40f
+cw_p1b p1b 0 40f
+cw_p2 p2 0 40f
+cw_p2b p2b 0 40f
+cw_p1e p1e 0 30f
+cw_p1eb p1eb 0 30f
+cw_p2e p2e 0 20f
+cw_p2eb p2eb 0 20f
 
 .save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) i(vdd)
 .options klu
 .tran 10p {3.2/fclk} 0 20p
 
 .control
+set num_threads=1
 run
 
 * third period, clear of start-up

@@ -34,10 +34,12 @@ rfeedback2 vout vg2 1g
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 
 * loop break at the output of int1's ota
-xota1 vdd 0 vcm vg1 break vbt vbp vbn vcasn vcg 0 vdd ota
+* both refresh switches held closed: g7 reaches vbo through about 10 kohm, so xm7's gate follows n1
+* above a few megahertz here, against about 0.25 mhz with the clock running
+xota1 vdd 0 vcm vg1 break vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 vinject break v1 dc 0 ac 1
 iinject 0 break dc 0 ac 0
-xota2 vdd 0 vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd ota
+xota2 vdd 0 vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 
 * early phases held with the delayed ones
 xnet vdd 0 vsg vcm vin vout v1 vg1 vg2 p1 p1b p1 p1b p2 p2b p2 p2b network

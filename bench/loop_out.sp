@@ -32,7 +32,9 @@ rfeedback vout vg2 1g
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
 
 * loop break at the ota output
-xota vdd 0 vcm vg2 break vbt vbp vbn vcasn vcg 0 vdd ota
+* both refresh switches held closed: g7 reaches vbo through about 10 kohm, so xm7's gate follows n1
+* above a few megahertz here, against about 0.25 mhz with the clock running
+xota vdd 0 vcm vg2 break vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 vinject break vout dc 0 ac 1
 iinject 0 break dc 0 ac 0
 

@@ -4,9 +4,10 @@ digbiquad noise: .noise of each integrator held in each phase that a capacitor s
 .include ../ip/digbiquad.spice
 .include adc.spice
 
-* int2 integrating in p1, with vg1 held at vcm
+* int2 integrating in p1, with vg1 held at vcm. in every circuit here both refresh switches of the
+* ota are held closed, as in the loop benches
 .subckt int2_p1 vdd vss vsg vcm v1 vout servo vbt vbp vbn vcasn vcg
-xota vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd ota
+xota vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 xnet vdd vss vsg vcm vsg vout v1 vcm vg2 vdd vss vdd vss vss vdd vss vdd network
 
 * the virtual ground has no dc path, so it gets 1 gohm to a 2 vcm - vsg source and 1 gohm from the
@@ -21,7 +22,7 @@ xadc vdd vss vout vsg vdd vss top bottom adc
 
 * int1 integrating in p2, with vg2 held at vcm and vout at vsg
 .subckt int1_p2 vdd vss vsg vcm vin v1 servo vbt vbp vbn vcasn vcg
-xota vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg 0 vdd ota
+xota vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 xnet vdd vss vsg vcm vin vsg v1 vg1 vcm vss vdd vss vdd vdd vss vdd vss network
 
 * output servo as in int2_p1
@@ -31,8 +32,8 @@ rfeedback v1 vg1 1g noisy=0
 
 * int1 holding in p1 on CA alone, driving C2 into int2's virtual ground
 .subckt int1_p1 vdd vss vsg vcm vin v1 servo vbt vbp vbn vcasn vcg
-xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg 0 vdd ota
-xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd ota
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 xnet vdd vss vsg vcm vin vout v1 vg1 vg2 vdd vss vdd vss vss vdd vss vdd network
 
 * output servos as in int2_p1

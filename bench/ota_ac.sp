@@ -34,7 +34,9 @@ cservo inn 0 1u
 rfb vfb vcm 1g
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
-xota vdd_ota 0 inp inn vout vbt vbp vbn vcasn vcg 0 vdd ota
+* both refresh switches held closed: g7 reaches vbo through about 10 kohm, so xm7's gate follows n1
+* above a few megahertz here, against about 0.25 mhz with the clock running
+xota vdd_ota 0 inp inn vout vbt vbp vbn vcasn vcg 0 vdd vdd vdd ota
 * int1's virtual ground is taken as vcm
 xcaps 0 vcm v1 vfb vout r1 c1b r2 c2b r1 c3b r2 c4b caps
 

@@ -24,8 +24,9 @@ riref vdd iref 1meg
 vclk clks 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 rclk clks clk 50
 
-* vin sets the level each step starts from, and moves in the p2 after a step
-vinsrc vins 0 pwl(0 0.3 {t1+75n} 0.3 {t1+76n} 0.6 {t2+75n} 0.6 {t2+76n} 1.1 {t3+75n} 1.1 {t3+76n} 0.8)
+* vin sets the level each step starts from. it moves in the p1 after the step cycle, while C1 holds
+* vsg, so int1 takes C3's share of the step in the step cycle's p2 and C1's in the next p2
+vinsrc vins 0 pwl(0 0.3 {t1+125n} 0.3 {t1+126n} 0.6 {t2+125n} 0.6 {t2+126n} 1.1 {t3+125n} 1.1 {t3+126n} 0.8)
 rin vins vin 100
 
 xbias vdd 0 iref vbt vbp vbn vcasn vcg bias
@@ -84,25 +85,44 @@ cs_top rights 0 9f
 cw_lefts lefts 0 5f
 cw_rights rights 0 5f
 
-* breakpoints every 0.2 ns through each measured p1 resolve the settling there, while the rest
+* breakpoints every 0.2 ns through each measured p1 and the two p2 after it resolve the settling
+* there, while the rest
 * of the run takes steps of up to 2 ns. 20 ps steps and reltol=1e-4 gave the same figures within 0.06 ns at tt.
-vfine1 fine1 0 pulse(0 1 {t1} 0.2n 0.2n 0.2n 0.8n 70)
-vfine2 fine2 0 pulse(0 1 {t2} 0.2n 0.2n 0.2n 0.8n 70)
-vfine3 fine3 0 pulse(0 1 {t3} 0.2n 0.2n 0.2n 0.8n 70)
-vfine4 fine4 0 pulse(0 1 {t4} 0.2n 0.2n 0.2n 0.8n 70)
+vfine1 fine1 0 pulse(0 1 {t1} 0.2n 0.2n 0.2n 0.8n 200)
+vfine2 fine2 0 pulse(0 1 {t2} 0.2n 0.2n 0.2n 0.8n 200)
+vfine3 fine3 0 pulse(0 1 {t3} 0.2n 0.2n 0.2n 0.8n 200)
+vfine4 fine4 0 pulse(0 1 {t4} 0.2n 0.2n 0.2n 0.8n 200)
 rfine1 fine1 0 1k
 rfine2 fine2 0 1k
 rfine3 fine3 0 1k
 rfine4 fine4 0 1k
 
+* the output stage's slow tail: an ota alone with int2's feedback factor, its own bias and the
+* clock's refresh phases, takes a rising 0.5 v step in p1 at tstep and then holds. any slow return of
+* xm7's gate shows as the held output moving in the cycles after. 1 tohm sets its dc level and
+* moves the held output by only 0.2 uv a microsecond.
+.param tstep={10/fclk+10n}
+xbiast vdd 0 ireft vbtt vbpt vbnt vcasnt vcgt bias
+iireft vdd ireft 10u
+rireft vdd ireft 1meg
+xtail vdd 0 vcm tinn tout vbtt vbpt vbnt vcasnt vcgt 0 vdd p1 p2 ota
+ctf tout tinn 2.2p
+rtf tout tinn 1t
+cti tinn tstepin 1.2p
+vtstep tstepin 0 pwl(0 0 {tstep} 0 {tstep+1n} -0.917)
+ctl tout 0 2.5p
+
 .options method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(p1e)
-tran 2n 6.9u 0 2n
+save v(vout) v(p1e) v(v1) v(p2e) v(tout)
+tran 2n 7.05u 0 2n
 let output = v(vout)
 let phase = v(p1e)
-wrdata settle.txt output phase
+let int1 = v(v1)
+let phase2 = v(p2e)
+let held = v(tout)
+wrdata settle.txt output phase int1 phase2 held
 .endc
 .end

@@ -160,7 +160,7 @@ The signed-off filter was read again, with short runs outside the project's scri
    * - 24
      - After pd was released, both outputs went to about 0 V and vg2 to -0.45 V for about 30 ns at ff_hot, near the plate switches' junction conduction at 125 C.
      - moderate
-     - The virtual grounds are held at vcm in power-down, and the outputs stay parked with n1 held low until a finger of xm7 carries three quarters of its settled current. The wake bench now enters power-down from the running filter, and the lowest virtual ground after release reads 0.144 V, at ss_cold.
+     - The virtual grounds are held at vcm in power-down, and the outputs stay parked with n1 held low until a unit of the vbp family carries three quarters of its settled current. The wake bench now enters power-down from the running filter, and the lowest virtual ground after release reads 0.144 V, at ss_cold.
      - wake_ground row, every corner
    * - 25
      - Comments claimed what the netlist does not do (xcvbp, xnbc, xncg, xe1bn, xe1bp, xe2bn), and the xm3c/xm4c row put the two cascodes' centroids 1.27 um apart.
@@ -172,3 +172,8 @@ The signed-off filter was read again, with short runs outside the project's scri
      - note
      - None needed. With the arrays extracted, the step capacitor is 12 units, and the figure stays pessimistic.
      - settle row
+   * - 27
+     - Taking current from int1 for int2 does not help the settling: int1's feedback factor while integrating is about 0.49, below int2's 0.55, its bandwidth is gm1/Cc whatever its load, and xm7 and xm10 shared vbp. At ss_hot the worst step spent about 8 ns slewing on xm7's 450 uA.
+     - moderate
+     - The output stage is class AB. xm7 takes its gate from n1 through a 1.5 pF capacitor, and a 0.25 pF switched capacitor refreshes that gate from xm7's own unit diode each cycle, so xm7 idles at 300 uA and sources several times that while the output rises. The settling bench prints int1's own settling to 0.1 % of its largest step in p2, and the tail of a lone OTA's held output after a 0.5 V step.
+     - settle row, with the int1_settle_ns and tail_pct figures beside it

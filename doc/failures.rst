@@ -9,6 +9,9 @@ Clock generator
 Early phase led by 1.9 ns
   The first delay from each early phase to its delayed phase had three 1 um inverters and a sharpening inverter, which gave a lead of 1.90 ns at tt against the 0.5 to 1.5 ns target. One inverter of 1.3 um and one sharpening inverter now give 0.74 to 1.26 ns over the corners.
 
+Phase lines loaded twice
+  The clock generator's schematic carried 15 to 30 fF of estimated wire load on each phase output, and the filter's top level added its own 20 to 40 fF on the same lines, so every filter bench counted the phase wiring twice. The drawn cell's extraction replaced the first, and the clkgen bench now loads each phase as the network does: eight tgate units on p1 and p2, five plate switches on p1e and p2e, the ADC's sampling switch on trk and trkb, and the top level's wire estimates.
+
 OTA and bias
 ------------
 
@@ -70,6 +73,15 @@ Rising steps slew-limited
 
 Bias lines slow after power-up
   xrcg, a 1/1 um PMOS with its gate on vss, sat in subthreshold at vcg's 1.1 V, so vcg took 80 us at tt and over 1 ms at ss_cold to come up. It is now a 0.35/30 um high-resistance poly resistor of about 31 kOhm. xrbn, the 1/1 um NMOS on vbn, was near subthreshold at ss, -40 C, and vbn drifted by 20 mV over the first 5 us of every bench. It is now a low-vt device, and vbn settles within 2 us.
+
+Refresh switches that could not pass vbo
+  The class-AB output stage's first refresh switches were 0.42/0.5 um PMOS devices on the complementary phases. vbo, the gate level of xm7's unit at 10 uA, sits at 0.3 to 0.45 V at ss, so their source-gate voltage stayed below threshold and g7 kept its power-up level. At ss_hot g7 was still 0.6 V above vbo after 2 us, and the filter's -3 dB frequency read 0.35 MHz at tt. Both switches are now NMOS on the true phases.
+
+No operating point with the refresh switches open
+  g7 and the refresh capacitor's plate sr have no DC path while their switches are open, and the settling bench's operating point failed at ss_hot with a singular matrix there. A long NMOS keeper of about 0.5 MOhm now lies across each switch, which gives both nodes vbo's level at the operating point and adds little to the refresh.
+
+Keeper without a valid model at ss
+  A 0.42/20 um NMOS keeper stopped ngspice at ss, because its model bin gives a negative channel-length modulation parameter (Pclm). The keepers are 0.5/20 um.
 
 Switches
 --------
@@ -160,3 +172,6 @@ Offset read before the filter settled
 
 Held sample read while the ADC's signal switch opened
   The offset bench read the held sample where the ADC's delayed trk copy rose, 0.6 to 0.9 ns after trk fell, while the signal switch was opening: one mismatch sample read +1.9 mV against +3.25 mV 5 ns later. It was first moved to 5 ns after the edge, as the filter bench read. A THD run on transistors then showed that reading to be wrong as well. Once the bottom plate floats, the signal switch's charge moves v(top) - v(bottom) through the bottom node's parasitic capacitance, although the bottom node's charge, which the ADC converts, does not change. The held sample of a 0.8 Vpp, 200 kHz tone read -58.7 dB of THD 5 ns after the edge and -82.6 dB at it, and the floating bottom node read -82.1 dB once the top plate was returned to vsg, as a conversion does. Every bench now reads at the middle of trk's fall, and the offset bench runs 25 cycles, which bring the reading within 0.05 mV of a 60-cycle run at tt.
+
+Tail read through the servo's drift
+  The lone OTA that shows the output stage's slow tail in the settling bench first set its DC level with 1 GOhm across its 2.2 pF feedback capacitor. After the 0.5 V step that resistor carried 0.5 nA, and the held output fell by 0.23 mV a microsecond, a straight line that read as a 0.17 % tail at ss_hot. With 1 TOhm the held output moves by 0.07 mV over 34 cycles, 0.013 %.

@@ -90,38 +90,4 @@ xl2bn p2 late2n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xl2bp p2 late2n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight nmos gates of the switches
 xl2cn p2b late2p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight pmos gates of the switches
 xl2cp p2b late2p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ eight pmos gates of the switches
-
-* estimated wire loads
-cw_clkb clkb vss 1f
-cw_clkd clkd vss 2f
-cw_nor1 nor1 vss 1f
-cw_nor2 nor2 vss 1f
-cw_gap1a gap1a vss 1f
-cw_gap1b gap1b vss 1f
-cw_gap1c gap1c vss 1f
-cw_gap2a gap2a vss 1f
-cw_gap2b gap2b vss 1f
-cw_gap2c gap2c vss 1f
-cw_early1 early1 vss 2f
-cw_early2 early2 vss 2f
-cw_early1n early1n vss 1f
-cw_early1p early1p vss 1f
-cw_early2n early2n vss 1f
-cw_early2p early2p vss 1f
-cw_wait1 wait1 vss 1f
-cw_wait2 wait2 vss 1f
-cw_late1 late1 vss 2f
-cw_late2 late2 vss 2f
-cw_late1n late1n vss 1f
-cw_late1p late1p vss 1f
-cw_late2n late2n vss 1f
-cw_late2p late2p vss 1f
-cw_p1 p1 vss 30f
-cw_p1b p1b vss 30f
-cw_p2 p2 vss 30f
-cw_p2b p2b vss 30f
-cw_p1e p1e vss 25f
-cw_p1eb p1eb vss 25f
-cw_p2e p2e vss 15f
-cw_p2eb p2eb vss 15f
 .ends clkgen

@@ -23,13 +23,15 @@ cw_trkb trkb vss 30f
 cw_p2e p2e vss 20f
 cw_p2eb p2eb vss 20f
 cw_pd pd vss 30f
+cw_pddb pddb vss 20f
+cw_holdn1 holdn1 vss 20f
 .ends digbiquad
 
 .subckt biquad vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb vbt vbp vbn vcasn vcg pd pdb
-* int1: integrates in p2, holds in p1
-xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg pd pdb ota
-* int2: integrates in p1, holds in p2
-xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg pd pdb ota
+* int1: integrates in p2, holds in p1, refreshes xm7's gate in p1
+xota1 vdd vss vcm vg1 v1 vbt vbp vbn vcasn vcg pd pdb p2 p1 ota
+* int2: integrates in p1, holds in p2, refreshes xm7's gate in p2
+xota2 vdd vss vcm vg2 vout vbt vbp vbn vcasn vcg pd pdb p1 p2 ota
 xnet vdd vss vsg vcm vin vout v1 vg1 vg2 p1 p1b p1e p1eb p2 p2b p2e p2eb network
 .ends biquad
 

@@ -11,15 +11,26 @@ set sizes {
     xm9  {nfet_01v8 112 4 28}
     xm10 {pfet_01v8 224 4 28}
     xrf  {nfet_01v8 0.6 2 1}
-    xm6  {nfet_01v8 60 0.5 6}
-    xm7  {pfet_01v8 360 4 45}
+    xm6  {nfet_01v8 40 0.5 4}
+    xm7  {pfet_01v8 60 1 30}
+    xm11 {pfet_01v8 2 1 1}
+    xm12 {nfet_01v8 4 4 1}
+    xss1 {nfet_01v8 0.42 0.5 1}
+    xss2 {nfet_01v8 0.42 0.5 1}
+    xrk1 {nfet_01v8 0.5 20 1}
+    xrk2 {nfet_01v8 0.5 20 1}
     xpdf {pfet_01v8 4 0.5 1}
+    xpdg {pfet_01v8 4 0.15 1}
+    xpdo {pfet_01v8 1 0.5 1}
     xpd  {nfet_01v8 4 0.15 1}
 }
 # capacitors: width, length (um)
 set capacitors {
-    xcf {45 45}
-    xcc {50 50}
+    xcf  {45 45}
+    xcc  {50 50}
+    xcb  {27 27}
+    xcbo {20 20}
+    xcs  {11 11}
 }
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -36,11 +47,17 @@ set pair_rows [list \
     [concat [list [dummy tail]] [finger_run inn tail d1 $upper] [finger_run inp tail n1 $upper] [list [dummy tail]]]]
 set pair_block [plan_block [plan_rows xm1 $pair_rows] tail]
 
-# current sources of the output stage and of the buffer, interleaved
-same_unit xm7 xm10
-set load_units [shared_source vdd [list [list vbp out [fingers xm7]] [list vbpf n1 [fingers xm10]]]]
-set load_rows [cut_rows $load_units [split_even [expr {[fingers xm7] + [fingers xm10]}] 6] vdd]
-set load_block [plan_block [plan_rows xm7 $load_rows] vdd right]
+# xm10, the buffer's current source, in rows below the output device; the output row holds the
+# vbo diode xm11 at its middle, on a source strip it shares
+same_unit xm7 xm11
+set half [expr {[fingers xm7] / 2}]
+set output_row [concat [list [dummy vdd]] \
+    [finger_run g7 vdd out $half [expr {$half % 2 ? "drain" : "source"}]] \
+    [finger_run vbo vdd vbo [fingers xm11]] \
+    [finger_run g7 vdd out [expr {[fingers xm7] - $half}]] [list [dummy vdd]]]
+set load_block [plan_block [concat \
+    [plan_rows xm10 [single_rows xm10 vbpf vdd n1 3 vdd]] \
+    [plan_rows xm7 [list $output_row]]] vdd right]
 
 # mirror in two rows below its cascodes, each pair interleaved; the second mirror row swaps
 # the two devices so that their centroids meet
@@ -94,114 +111,209 @@ set mirror_block [plan_block [concat \
     [plan_rows xm3 $mirror_rows] \
     $cascode_rows] vss]
 
-# current buffer, its current source, the output device and the power-down switches
-set source_block [plan_block [plan_rows xm9 [single_rows xm9 vbn vss na 3 vss]] vss right]
+# current buffer, its current source with xm12, which biases the vbo diode, amid the middle row,
+# the output sink and the power-down switches
+same_unit xm9 xm12
+set source_rows {}
+set parts [split_even [fingers xm9] 3]
+foreach part $parts {
+    if {[llength $source_rows] == [llength $parts] / 2} {
+        set left [expr {($part + 1) / 2}]
+        lappend source_rows [concat [list [dummy vss]] \
+            [finger_run vbn vss na $left [expr {$left % 2 ? "drain" : "source"}]] \
+            [finger_run vbn vss vbo [fingers xm12]] \
+            [finger_run vbn vss na [expr {$part - $left}]] [list [dummy vss]]]
+    } else {
+        lappend source_rows [concat [list [dummy vss]] [finger_run vbn vss na $part] [list [dummy vss]]]
+    }
+}
+set source_block [plan_block [plan_rows xm9 $source_rows] vss right]
 set buffer_block [plan_block [plan_rows xm8 [single_rows xm8 vcg na n1 1 vss]] vss]
 set output_block [plan_block [plan_rows xm6 [single_rows xm6 n1 vss out 1 vss]] vss]
 set pd_block [plan_block [plan_rows xpd [single_rows xpd pd vss n1 1 vss]] vss]
-set pdf_block [plan_block [plan_rows xpdf [single_rows xpdf pdb vdd vbpf 1 vdd]] vdd]
+set pdb_block [plan_block [concat \
+    [plan_rows xpdg [single_rows xpdg pdb vdd g7 1 vdd]] \
+    [plan_rows xpdo [single_rows xpdo pdb vdd vbo 1 vdd]] \
+    [plan_rows xpdf [single_rows xpdf pdb vdd vbpf 1 vdd]]] vdd right]
 
-# xrf: one narrow finger whose strips leave past narrowed gate contacts
-proc plan_resistor {} {
-    lassign [size xrf] width length count
-    if {$count != 1} {
-        error "xrf is drawn as a single finger"
+# narrow single fingers: g7's refresh, with the keepers as one pair of fingers on sr and the
+# switches beside them nearest the channel, so that the clocked gates reach their trunks within
+# a few microns; and xrf, a triode resistor
+foreach name {xrk1 xrk2 xss1 xss2 xrf} {
+    if {[fingers $name] != 1} {
+        error "$name is drawn as a single finger"
     }
-    set reach [expr {$length / 2.0 + 0.29}]
-    return [dict create width [ongrid [expr {2 * $reach + 1.4}]] height [ongrid [expr {2 * 1.9 + 1.1}]] ring_net vss nets {vbp vbpf vdd}]
+}
+same_unit xrk1 xrk2
+same_unit xss1 xss2
+set switch_block [plan_narrow [concat \
+    [plan_rows xrk1 [list [list [list vdd g7 sr] [list vdd sr vbo]]]] \
+    [plan_rows xss1 [list [list [list sample vbo sr] [list share sr g7]]]]] vss]
+set resistor_block [plan_narrow [plan_rows xrf [list [list [list vdd vbp vbpf]]]] vss]
+
+# the single units xm11 and xm12 against the centroids of the devices they copy
+proc finger_xs {block gate net} {
+    set xs {}
+    foreach row [dict get $block rows] centre [dict get $block centres] {
+        foreach finger [dict get $row fingers] place [dict get $row gates] {
+            if {[lindex $finger 0] eq $gate && $net in [lrange $finger 1 2]} {
+                lappend xs [expr {[lindex $centre 0] + [lindex $place 0]}]
+            }
+        }
+    }
+    return $xs
 }
 
-proc draw_resistor {block x0 y0 trunks} {
-    lassign [size xrf] width length count
-    set xc [expr {$x0 + [dict get $block width] / 2.0}]
-    set yc [expr {$y0 + [dict get $block height] / 2.0 - 0.3}]
-    ring p $x0 $y0 [expr {$x0 + [dict get $block width]}] [expr {$y0 + [dict get $block height]}]
-    place_device [device_model xrf] $width $length 1 $xc $yc polycov 50 viagate 50
-    set strip [expr {$length / 2.0 + 0.145}]
-    set pad [expr {$width / 2.0 + [gate_offset [device_model xrf]]}]
-    set ends {}
-    foreach {net x y from} [list \
-        vbp [expr {$xc - $strip}] [expr {$yc - 1.3}] [expr {$yc - $width / 2.0}] \
-        vbpf [expr {$xc + $strip}] [expr {$yc + 1.3}] [expr {$yc + $width / 2.0}] \
-        vdd $xc [expr {$yc + 1.9}] [expr {$yc + $pad}]] {
-        vwire metal1 $x $from [expr {$y + ($y > $yc ? 0.13 : -0.13)}] 0.23
-        via 1 $x $y
-        set xt [dict get $trunks $net]
-        bar $net $y [expr {min($x, $xt) - 0.2}] [expr {max($x, $xt) + 0.2}]
-        via 1 $xt $y
-        lappend ends [list $net $xt $y]
-    }
-    return $ends
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
-set resistor_block [plan_resistor]
+
+foreach {plan device unit gate net unit_gate unit_net} {
+    load_block xm7 xm11 g7 out vbo vbo
+    source_block xm9 xm12 vbn na vbn vbo
+} {
+    set planned [set $plan]
+    set offset [expr {[mean [finger_xs $planned $unit_gate $unit_net]] - [mean [finger_xs $planned $gate $net]]}]
+    puts [format "%s centroid to %s: %.3f um" $device $unit $offset]
+}
 
 # floorplan: two columns of blocks on either side of a channel of metal1 trunks.
 # blocks reach the trunks with metal2 bars; a net used on both sides has a trunk on each side,
 # joined across the channel in metal3, so that no bar from one side crosses one from the other.
 # xcc spans the foot of both columns, well below the input pair. the buffer rather than its
-# source sits under it, which keeps the out plate off the vbn gates. xpdf sits above xrf, as
-# its well next to the load block's would stand 0.7 um off it, under the 1.27 um spacing.
+# source sits under it, which keeps the out plate off the vbn gates. the output row tops the load
+# block, so that g7 runs from there past the power-down devices to the switches and no further;
+# xrf sits below the load block, which leaves the switches at the top for xcs to land beside.
 set gap 1.5
-set left_column {buffer_block source_block load_block resistor_block pdf_block}
+set left_column {buffer_block source_block resistor_block load_block pdb_block switch_block}
 set right_column {output_block pd_block mirror_block pair_block tail_block}
 set shared {vdd out n1 vss}
 
-# both columns start high enough to leave room below them for xcc's connections
-stack_column $left_column 4.0 $gap
-stack_column $right_column 4.0 $gap
-
-set left_spans [spans $left_column]
-set right_spans [spans $right_column]
-
-# a port that no device uses still gets its labelled trunk, for the comparison to find
-set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb}
-set reach {}
-foreach net $ports {
-    if {![dict exists $left_spans $net] && ![dict exists $right_spans $net]} {
-        dict set right_spans $net {0.0 1.0}
-        dict set reach "right $net" {0.0 1.0}
+set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb sample share}
+foreach side {left right} {
+    set ${side}_width 0.0
+    foreach name [set ${side}_column] {
+        set ${side}_width [expr {max([set ${side}_width], [dict get [set $name] width])}]
     }
 }
-foreach net $shared {
-    foreach side {left right} {
-        if {![dict exists [set ${side}_spans] $net]} {
-            error "$net is not used on the $side"
+
+# capacitors over the left column, each brought out above itself: xcf below the output row, over
+# the current sources, so that its vdd plate shields their gates; xcb from the output row's centre
+# line up, off its out bar, over the power-down devices; xcs and xcbo above it. xcf is moved down
+# by up to 2.5 um and the others up until no bar passes the trunks where they land.
+set left_caps [list \
+    xcf vbpf vdd $left_width \
+    xcb n1 g7 $left_width \
+    xcs sr vdd [expr {$left_width / 2.0}] \
+    xcbo vbo vdd $left_width]
+set output_plan [lindex [dict get $load_block rows] end]
+
+proc capacitor_span {name width} {
+    return [capacitor_height [capacitor_area $name] $width]
+}
+
+# the spans of the nets, the tracks across the channel and the x of every trunk
+proc plan_channel {} {
+    global left_column right_column shared ports left_caps place load_block output_plan
+    set left_spans [spans $left_column]
+    set right_spans [spans $right_column]
+
+    # the trunks of the capacitors' nets reach as far as the capacitors may move
+    set anchor [expr {[dict get $place load_block y] + [lindex [dict get $load_block centres] end 1]}]
+    foreach {name top_net bottom_net width} $left_caps {
+        if {$name eq "xcf"} {
+            set top [expr {$anchor + [dict get $output_plan floor] - 0.3}]
+            set window [list [expr {$top - [capacitor_span $name $width] - 6.5}] $top]
+        } else {
+            set window [list [expr {$anchor - 0.5}] 1e6]
+        }
+        foreach net [list $top_net $bottom_net] {
+            if {$net in $shared} continue
+            lassign $window a b
+            if {[dict exists $left_spans $net]} {
+                lassign [dict get $left_spans $net] c d
+                set a [expr {min($a, $c)}]
+                set b [expr {max($b, $d)}]
+            }
+            dict set left_spans $net [list $a $b]
         }
     }
-    lassign [dict get $left_spans $net] a b
-    lassign [dict get $right_spans $net] c d
-    dict set left_spans $net [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
-    dict set right_spans $net [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
-}
-set left_only [lsort [lmap net [dict keys $left_spans] {expr {$net in $shared ? [continue] : $net}}]]
-set right_only [lsort [lmap net [dict keys $right_spans] {expr {$net in $shared ? [continue] : $net}}]]
 
-# track order across the channel, left to right
-set order [concat \
-    [lmap track [assign_tracks $left_spans $left_only] {list left $track}] \
-    [lmap net $shared {list left [list $net]}] \
-    [lmap net [lreverse $shared] {list right [list $net]}] \
-    [lmap track [assign_tracks $right_spans $right_only] {list right $track}]]
+    # a port that no device uses still gets its labelled trunk, for the comparison to find
+    set unused {}
+    foreach net $ports {
+        if {![dict exists $left_spans $net] && ![dict exists $right_spans $net]} {
+            dict set right_spans $net {0.0 1.0}
+            lappend unused $net
+        }
+    }
+    foreach net $shared {
+        foreach side {left right} {
+            if {![dict exists [set ${side}_spans] $net]} {
+                error "$net is not used on the $side"
+            }
+        }
+        lassign [dict get $left_spans $net] a b
+        lassign [dict get $right_spans $net] c d
+        dict set left_spans $net [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+        dict set right_spans $net [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+    }
 
-set x 1.0
-set left_trunks {}
-set right_trunks {}
-set track_width {vdd 0.8 vss 0.8}
-set tracks {}
-foreach entry $order {
-    lassign $entry side nets
-    set width 0.4
-    foreach net $nets {
-        if {[dict exists $track_width $net]} { set width [dict get $track_width $net] }
+    # the clocked gates take the outermost left tracks, beside the blocks, and vbo the next, which
+    # keeps them off g7, sr, n1 and na
+    set fenced {sample share vbo}
+    set left_only [lsort [lmap net [dict keys $left_spans] {expr {$net in $shared || $net in $fenced ? [continue] : $net}}]]
+    set right_only [lsort [lmap net [dict keys $right_spans] {expr {$net in $shared ? [continue] : $net}}]]
+
+    # track order across the channel, left to right
+    set order [concat \
+        [lmap net $fenced {list left [list $net]}] \
+        [lmap track [assign_tracks $left_spans $left_only] {list left $track}] \
+        [lmap net $shared {list left [list $net]}] \
+        [lmap net [lreverse $shared] {list right [list $net]}] \
+        [lmap track [assign_tracks $right_spans $right_only] {list right $track}]]
+
+    set x 1.0
+    set left_trunks {}
+    set right_trunks {}
+    set track_width {vdd 0.8 vss 0.8}
+    set tracks {}
+    foreach entry $order {
+        lassign $entry side nets
+        set width 0.4
+        foreach net $nets {
+            if {[dict exists $track_width $net]} { set width [dict get $track_width $net] }
+        }
+        set x [expr {$x + $width / 2.0}]
+        foreach net $nets {
+            dict set ${side}_trunks $net [ongrid $x]
+            lappend tracks [list $side $net [ongrid $x] $width]
+        }
+        set x [expr {$x + $width / 2.0 + 0.25}]
     }
-    set x [expr {$x + $width / 2.0}]
-    foreach net $nets {
-        dict set ${side}_trunks $net [ongrid $x]
-        lappend tracks [list $side $net [ongrid $x] $width]
-    }
-    set x [expr {$x + $width / 2.0 + 0.25}]
+    return [dict create anchor $anchor unused $unused tracks $tracks left_trunks $left_trunks \
+        right_trunks $right_trunks right_edge [ongrid [expr {$x + 0.7}]]]
 }
-set right_edge [ongrid [expr {$x + 0.7}]]
+
+# both columns start high enough to leave room below them for xcc's connections. the load block
+# is raised, where it must be, for xcf to fit between xcc and the output row with 2.5 um to spare.
+stack_column $right_column 4.0 $gap
+stack_column $left_column 4.0 $gap
+set channel [plan_channel]
+set cc_width [expr {$left_width + [dict get $channel right_edge] + $right_width}]
+set cc_height [capacitor_height [capacitor_area xcc] $cc_width]
+set rise [expr {3.5 + $cc_height + 1.2 + 2.5
+    + [capacitor_span xcf $left_width] + 3.45 - [dict get $output_plan floor] - [dict get $channel anchor]}]
+if {$rise > 0} {
+    set y [dict get $place [lindex $left_column 2] y]
+    stack_column [lrange $left_column 2 end] [ongrid [expr {$y + $rise}]] $gap
+    set channel [plan_channel]
+}
+dict with channel {}
+set reach {}
+foreach net $unused {
+    dict set reach "right $net" {0.0 1.0}
+}
 
 # blocks
 load ota
@@ -212,14 +324,6 @@ foreach side {left right} {
         foreach {net y} [place_block $name $x0 [dict get $place $name y] [set ${side}_trunks]] {
             dict lappend reach "$side $net" $y
         }
-    }
-}
-
-# capacitors
-foreach side {left right} {
-    set ${side}_width 0.0
-    foreach name [set ${side}_column] {
-        set ${side}_width [expr {max([set ${side}_width], [dict get [set $name] width])}]
     }
 }
 
@@ -234,25 +338,41 @@ foreach landing [connect_capacitor $cc na out $cc_trunks] side {left right} {
 }
 set cc_top [expr {3.5 + [capacitor_height [capacitor_area xcc] $cc_width]}]
 
-# xcf over the current sources, so that its vdd plate shields their gates, as high as the block
-# allows; brought out below it where no bar passes the two trunks
-set load_y [dict get $place load_block y]
-set load_width [dict get $load_block width]
-set cf_height [capacitor_height [capacitor_area xcf] $load_width]
-set edge [ongrid [expr {$load_y + [dict get $load_block height] - 0.2 - $cf_height}]]
-while {![clear_at [dict get $left_trunks vbpf] [expr {$edge - 1.9}]]
-        || ![clear_at [dict get $left_trunks vdd] [expr {$edge - 2.9}]]} {
-    set edge [ongrid [expr {$edge - 0.05}]]
-    if {$edge - 3.5 < $load_y} {
-        error "no room below xcf for its connections"
-    }
-}
-set cf [place_capacitor [capacitor_area xcf] $load_width [expr {-$load_width / 2.0}] $edge bottom]
+# the left capacitors, each with the top of its array at edge, moved by step until no bar passes
+# either trunk where it lands
 set taken {}
-foreach landing [connect_capacitor $cf vbpf vdd $left_trunks] {
-    lassign $landing net y
-    dict lappend reach "left $net" $y
-    lappend taken $y
+proc left_capacitor {name top_net bottom_net width edge step limit} {
+    global left_trunks reach taken
+    for {set k 0} {$k * abs($step) <= $limit} {incr k} {
+        if {[clear_at [dict get $left_trunks $top_net] [expr {$edge + 1.9}]]
+                && [clear_at [dict get $left_trunks $bottom_net] [expr {$edge + 2.9}]]} {
+            set cap [place_capacitor [capacitor_area $name] $width [expr {-$width / 2.0}] $edge top]
+            foreach landing [connect_capacitor $cap $top_net $bottom_net $left_trunks] {
+                lassign $landing net y
+                dict lappend reach "left $net" $y
+                lappend taken $y
+            }
+            return $edge
+        }
+        set edge [ongrid [expr {$edge + $step}]]
+    }
+    error "no room beside $name for its connections"
+}
+
+set high $anchor
+foreach {name top_net bottom_net width} $left_caps {
+    set tall [capacitor_span $name $width]
+    if {$name eq "xcf"} {
+        set edge [left_capacitor $name $top_net $bottom_net $width \
+            [ongrid [expr {$anchor + [dict get $output_plan floor] - 3.45}]] -0.05 2.5]
+        if {$edge - $tall < $cc_top + 1.2} {
+            error "xcf reaches down to xcc"
+        }
+    } else {
+        set edge [left_capacitor $name $top_net $bottom_net $width [ongrid [expr {$high + $tall}]] 0.05 20]
+        # the next array's mim keeps 1.34 um from this one's metal3 tab
+        set high [expr {$edge + 4.5}]
+    }
 }
 
 # shared nets cross the channel in metal3 where no bar passes either trunk, nearest the middle
@@ -289,7 +409,8 @@ foreach net $shared {
     dict lappend reach "right $net" $y
 }
 
-# trunks and port labels
+# trunks and port labels; nets that share a track must not meet
+set drawn {}
 foreach track $tracks {
     lassign $track side net x width
     if {![dict exists $reach "$side $net"]} {
@@ -298,6 +419,13 @@ foreach track $tracks {
     set ys [dict get $reach "$side $net"]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    foreach other $drawn {
+        lassign $other xo yo1 yo2 net_o
+        if {$xo == $x && $y1 < $yo2 + 0.3 && $yo1 < $y2 + 0.3} {
+            error "the trunks of $net and $net_o meet at x = $x"
+        }
+    }
+    lappend drawn [list $x $y1 $y2 $net]
     vwire metal1 $x $y1 $y2 $width
     if {$net in $ports && ![info exists labelled($net)]} {
         label_port $net metal1 $x [ongrid [expr {($y1 + $y2) / 2.0}]]

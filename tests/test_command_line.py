@@ -14,6 +14,7 @@ def call(*arguments):
 @pytest.mark.parametrize("arguments", [
     ["analysis/tones.py", "absent.txt", "--input", "v(vin)", "--output", "v(vout)", "--strobe", "v(trk)", "--tones", "1e5,1e6"],
     ["analysis/settle.py", "absent.txt", "--signal", "v(vout)", "--phase", "v(p1)"],
+    ["analysis/tail.py", "absent.txt", "--signal", "v(vout)", "--strobe", "v(p1)", "--step-time", "1e-6"],
     ["analysis/loopgain.py", "absent.txt"],
     ["analysis/noise.py", "--psd", "absent.txt@1"],
     ["analysis/powerup.py", "absent.txt", "--held", "held", "--strobe", "strobe", "--supply", "supply", "--ramp", "1e-6"],

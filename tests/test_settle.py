@@ -196,3 +196,40 @@ def test_falling_step_has_its_size_checked_by_magnitude(tmp_path, capsys):
     assert code == 0, err
     assert figures(out)["settle_ns"] == pytest.approx(25 - 0.0005 * 14.5 / 0.5 - 10.5, abs=6e-4)
     assert "from 0.80000 V to 0.30000 V" in out
+
+
+def test_relative_band_follows_each_step(steps, capsys):
+    # a 1e-3 band of the 0.5 V step is 0.5 mV, the default absolute band
+    code, out, err = run(settle, arguments(steps, "--relative", "1e-3", "--name", "int1_settle_ns"), capsys)
+    assert code == 0, err
+    assert figures(out) == {"int1_settle_ns": pytest.approx(expected_ns(TAU), abs=0.005)}
+
+
+def test_largest_step_is_reported_rather_than_the_slowest(tmp_path, capsys):
+    # a 0.5 V step with TAU, then a 0.25 V step with twice TAU in the next p1
+    time = np.arange(0, 200e-9, 0.02e-9)
+    first = exponential(time, 10.5e-9, TAU)
+    second = 0.7 - 0.5 * STEP * (1 - np.exp(-np.clip(time - 110.5e-9, 0, None) / (2 * TAU)))
+    signal = np.where(time < 110.5e-9, first, second)
+    path = write(tmp_path / "two.txt", [("time", time), ("v(vout)", signal), ("v(p1)", clock(time))])
+    code, out, err = run(settle, arguments(path, "--after", "0,100e-9", "--relative", "1e-3", "--largest"), capsys)
+    assert code == 0, err
+    assert figures(out)["settle_ns"] == pytest.approx(expected_ns(TAU), abs=0.01)
+    code, out, err = run(settle, arguments(path, "--after", "0,100e-9", "--relative", "1e-3"), capsys)
+    assert figures(out)["settle_ns"] == pytest.approx(-2 * TAU * np.log(1e-3 + np.exp(-50e-9 / (2 * TAU))) * 1e9, abs=0.01)
+
+
+def test_steps_outside_the_range_are_not_counted(tmp_path, capsys):
+    # the slow step starts at 0.2 V, the fast one runs from 0.7 to 0.45 V
+    time = np.arange(0, 200e-9, 0.02e-9)
+    first = exponential(time, 10.5e-9, 2 * TAU)
+    second = 0.7 - 0.5 * STEP * (1 - np.exp(-np.clip(time - 110.5e-9, 0, None) / TAU))
+    signal = np.where(time < 110.5e-9, first, second)
+    path = write(tmp_path / "range.txt", [("time", time), ("v(vout)", signal), ("v(p1)", clock(time))])
+    code, out, err = run(settle, arguments(path, "--after", "0,100e-9", "--within", "0.4,0.72"), capsys)
+    assert code == 0, err
+    assert "not counted" in out.splitlines()[0]
+    assert figures(out)["settle_ns"] == pytest.approx(-TAU * np.log(TOLERANCE / (0.5 * STEP) + np.exp(-50e-9 / TAU)) * 1e9, abs=0.01)
+    code, out, err = run(settle, arguments(path, "--after", "0,100e-9", "--within", "0.8,1.0"), capsys)
+    assert code == 1
+    assert "no step" in err

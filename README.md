@@ -1,6 +1,6 @@
 # digbiquad
 
-digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for SKY130. It runs from a 10 MHz clock with its -3 dB point at 1.0 MHz, and drives the sampling ADC of a motor-control current-sense channel. The filter is a single-ended Fleischer-Laker biquad of two integrators built around one OTA design. The OTA is a two-stage amplifier with current-buffer compensation: its compensation capacitor returns from the output through a separately biased common-gate NMOS into the first-stage output node, so the capacitor carries no feedforward current and the amplifier has no right-half-plane zero.
+digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for SKY130. It runs from a 10 MHz clock with its -3 dB point at 1.0 MHz, and drives the sampling ADC of a motor-control current-sense channel. The filter is a single-ended Fleischer-Laker biquad of two integrators built around one OTA design. The OTA is a two-stage amplifier with current-buffer compensation: its compensation capacitor returns from the output through a separately biased common-gate NMOS into the first-stage output node, so the capacitor carries no feedforward current and the amplifier has no right-half-plane zero. Its output stage is class AB. The PMOS source takes its gate from the first-stage output through a 1.5 pF capacitor, so it sources several times its 300 uA quiescent current while the output rises, and a 0.25 pF switched capacitor refreshes that gate each cycle from a diode of the source's own unit, which sets the quiescent current.
 
 ```
                  +--------+  p1 p1e p2 p2e and complements
@@ -19,9 +19,9 @@ digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for 
                    C3 (p1 -> p2)
 ```
 
-Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. The OTA (with Cc), the bias cell, the capacitor arrays, the switch `tgate` and the plate switch `nswitch` are drawn by Magic scripts in `layout/`, and every filter bench simulates their extracted netlists, with parallel fingers and units merged. The clock generator and the power-down cell are not drawn yet and are simulated from their schematics.
+Every block is a SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, written by hand except the capacitor arrays, which `ip/caps.py` writes. Every leaf cell is drawn by a Magic script in `layout/`: the OTA (with its capacitors), the bias cell, the capacitor arrays, the switch `tgate`, the plate switch `nswitch`, the clock generator `clkgen` and the power-down cell `pdown`. Every filter bench simulates their extracted netlists, with parallel fingers and units merged. The wiring between the cells is not drawn yet and is simulated as estimated loads on the phase lines, pd, pddb and holdn1 (ip/digbiquad.spice) and on the network's nodes.
 
-A power-down pin, pd, which the specification does not ask for, stops the bias and parks both integrator outputs at vsg. The cell `pdown` lifts vbp and closes the parking switches at once, and about 2 ns later clamps the rest of the bias, while a device in each OTA lifts its filtered bias vbpf and another holds its first-stage output low, so that the output stage lets go. pdown holds both virtual grounds at vcm in power-down, and after pd falls it keeps the outputs parked until the output stage's bias has nearly settled.
+A power-down pin, pd, which the specification does not ask for, stops the bias and parks both integrator outputs at vsg. The cell `pdown` lifts vbp and closes the parking switches at once, and about 2 ns later clamps the rest of the bias, while devices in each OTA lift its filtered bias vbpf and the class-AB gate and another holds its first-stage output low, so that the output stage lets go. pdown holds both virtual grounds at vcm in power-down, and after pd falls it keeps the outputs parked until the output stage's bias has nearly settled.
 
 ![Drawn OTA](doc/ota_layout.png)
 
