@@ -85,13 +85,12 @@ cs_top rights 0 9f
 cw_lefts lefts 0 5f
 cw_rights rights 0 5f
 
-* breakpoints every 0.2 ns through each measured p1 and the two p2 after it resolve the settling
-* there, while the rest
-* of the run takes steps of up to 2 ns. 20 ps steps and reltol=1e-4 gave the same figures within 0.06 ns at tt.
-vfine1 fine1 0 pulse(0 1 {t1} 0.2n 0.2n 0.2n 0.8n 200)
-vfine2 fine2 0 pulse(0 1 {t2} 0.2n 0.2n 0.2n 0.8n 200)
-vfine3 fine3 0 pulse(0 1 {t3} 0.2n 0.2n 0.2n 0.8n 200)
-vfine4 fine4 0 pulse(0 1 {t4} 0.2n 0.2n 0.2n 0.8n 200)
+* breakpoints every 0.2 ns through each measured p1 and the p2 after it resolve the settling there,
+* while the rest of the run takes steps of up to 2 ns. 20 ps steps and reltol=1e-4 gave the same figures within 0.06 ns at tt.
+vfine1 fine1 0 pulse(0 1 {t1} 0.2n 0.2n 0.2n 0.8n 100)
+vfine2 fine2 0 pulse(0 1 {t2} 0.2n 0.2n 0.2n 0.8n 100)
+vfine3 fine3 0 pulse(0 1 {t3} 0.2n 0.2n 0.2n 0.8n 100)
+vfine4 fine4 0 pulse(0 1 {t4} 0.2n 0.2n 0.2n 0.8n 100)
 rfine1 fine1 0 1k
 rfine2 fine2 0 1k
 rfine3 fine3 0 1k
@@ -117,7 +116,7 @@ ctl tout 0 2.5p
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(p1e) v(v1) v(p2e) v(tout)
-tran 2n 7.05u 0 2n
+tran 2n 6.95u 0 2n
 let output = v(vout)
 let phase = v(p1e)
 let int1 = v(v1)

@@ -20,6 +20,8 @@ set sizes {
     xrk1 {nfet_01v8 0.5 20 1}
     xrk2 {nfet_01v8 0.5 20 1}
     xpdf {pfet_01v8 4 0.5 1}
+    xpin {nfet_01v8 1 0.15 1}
+    xpip {pfet_01v8 2 0.15 1}
     xpdg {pfet_01v8 4 0.15 1}
     xpdo {pfet_01v8 1 0.5 1}
     xpd  {nfet_01v8 4 0.15 1}
@@ -132,14 +134,15 @@ set buffer_block [plan_block [plan_rows xm8 [single_rows xm8 vcg na n1 1 vss]] v
 set output_block [plan_block [plan_rows xm6 [single_rows xm6 n1 vss out 1 vss]] vss]
 set pd_block [plan_block [plan_rows xpd [single_rows xpd pd vss n1 1 vss]] vss]
 set pdb_block [plan_block [concat \
-    [plan_rows xpdg [single_rows xpdg pdb vdd g7 1 vdd]] \
+    [plan_rows xpdg [single_rows xpdg pdg vdd g7 1 vdd]] \
     [plan_rows xpdo [single_rows xpdo pdb vdd vbo 1 vdd]] \
-    [plan_rows xpdf [single_rows xpdf pdb vdd vbpf 1 vdd]]] vdd right]
+    [plan_rows xpdf [single_rows xpdf pdb vdd vbpf 1 vdd]] \
+    [plan_rows xpip [single_rows xpip pd vdd pdg 1 vdd]]] vdd right]
 
 # narrow single fingers: g7's refresh, with the keepers as one pair of fingers on sr and the
 # switches beside them nearest the channel, so that the clocked gates reach their trunks within
-# a few microns; and xrf, a triode resistor
-foreach name {xrk1 xrk2 xss1 xss2 xrf} {
+# a few microns, and the nmos of pdg's inverter at the far end; and xrf, a triode resistor
+foreach name {xpin xrk1 xrk2 xss1 xss2 xrf} {
     if {[fingers $name] != 1} {
         error "$name is drawn as a single finger"
     }
@@ -147,6 +150,7 @@ foreach name {xrk1 xrk2 xss1 xss2 xrf} {
 same_unit xrk1 xrk2
 same_unit xss1 xss2
 set switch_block [plan_narrow [concat \
+    [plan_rows xpin [list [list [list pd pdg vss]]]] \
     [plan_rows xrk1 [list [list [list vdd g7 sr] [list vdd sr vbo]]]] \
     [plan_rows xss1 [list [list [list sample vbo sr] [list share sr g7]]]]] vss]
 set resistor_block [plan_narrow [plan_rows xrf [list [list [list vdd vbp vbpf]]]] vss]
@@ -183,11 +187,11 @@ foreach {plan device unit gate net unit_gate unit_net} {
 # xcc spans the foot of both columns, well below the input pair. the buffer rather than its
 # source sits under it, which keeps the out plate off the vbn gates. the output row tops the load
 # block, so that g7 runs from there past the power-down devices to the switches and no further;
-# xrf sits below the load block, which leaves the switches at the top for xcs to land beside.
+# xrf sits below the load block, which leaves the switches at the top, above xcs's landing.
 set gap 1.5
 set left_column {buffer_block source_block resistor_block load_block pdb_block switch_block}
 set right_column {output_block pd_block mirror_block pair_block tail_block}
-set shared {vdd out n1 vss}
+set shared {vdd out n1 vss pd}
 
 set ports {vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb sample share}
 foreach side {left right} {
@@ -199,8 +203,9 @@ foreach side {left right} {
 
 # capacitors over the left column, each brought out above itself: xcf below the output row, over
 # the current sources, so that its vdd plate shields their gates; xcb from the output row's centre
-# line up, off its out bar, over the power-down devices; xcs and xcbo above it. xcf is moved down
-# by up to 2.5 um and the others up until no bar passes the trunks where they land.
+# line up, off its out bar, over the power-down devices; xcs and xcbo above it, xcbo's vdd plate
+# over the switches. xcf is moved down by up to 2.5 um and the others up until no bar passes the
+# trunks where they land.
 set left_caps [list \
     xcf vbpf vdd $left_width \
     xcb n1 g7 $left_width \
@@ -309,6 +314,22 @@ if {$rise > 0} {
     stack_column [lrange $left_column 2 end] [ongrid [expr {$y + $rise}]] $gap
     set channel [plan_channel]
 }
+
+# the switches are lifted above xcs's landing, which is found as if no bar moved xcb or xcs. left
+# below it, their bars would push xcs and xcbo above them and raise the top of the cell.
+set high [dict get $channel anchor]
+foreach {name top_net bottom_net width} $left_caps {
+    if {$name eq "xcf"} continue
+    set edge [ongrid [expr {$high + [capacitor_span $name $width]}]]
+    set high [expr {$edge + 4.5}]
+    if {$name eq "xcs"} break
+}
+set lift [expr {$edge + 2.9 + 0.7 - [dict get $place switch_block y]}]
+if {$lift > 0} {
+    stack_column [lrange $left_column [lsearch $left_column switch_block] end] \
+        [ongrid [expr {[dict get $place switch_block y] + $lift}]] $gap
+    set channel [plan_channel]
+}
 dict with channel {}
 set reach {}
 foreach net $unused {
@@ -372,6 +393,9 @@ foreach {name top_net bottom_net width} $left_caps {
         set edge [left_capacitor $name $top_net $bottom_net $width [ongrid [expr {$high + $tall}]] 0.05 20]
         # the next array's mim keeps 1.34 um from this one's metal3 tab
         set high [expr {$edge + 4.5}]
+    }
+    if {$name eq "xcs" && $edge + 3.5 > [dict get $place switch_block y]} {
+        error "xcs lands among the switches"
     }
 }
 

@@ -80,7 +80,7 @@ The filter samples vin at 10 MHz. Signals within 1 MHz of any multiple of 10 MHz
 | Model | model/digbiquad.sv | real-number SystemVerilog, runs under Verilator |
 | Benches | bench/ | plain ngspice decks, run by `signoff` at every corner |
 
-The clock generator and the power-down cell are not drawn yet, and every figure below simulates them from their schematics with junction areas and estimated wire loads. tgate's switched wells carry only the area capacitance that Magic extracts, about 5 and 6 fF, where the kit's junctions at 0.7 V come to about 18 and 16 fF. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
+Every leaf cell is drawn, and every figure below simulates its extraction. The wiring between the cells is not drawn yet: the phase lines, pd, pddb and holdn1 carry estimated wire loads of 20 to 40 fF, and the network's nodes 4 to 30 fF. tgate's switched wells carry only the area capacitance that Magic extracts, about 5 and 6 fF, where the kit's junctions at 0.7 V come to about 18 and 16 fF. The filter has no synthesised logic. The clock generator is transistor-level, because its non-overlap gap and edges are set by device sizes.
 
 ## Electrical characteristics
 
