@@ -117,7 +117,7 @@ Wake held back for ever at ff_cold
   The first detector of a settled vbp compared four fingers of xm7 against a 0.42/8 um NMOS with its gate on vdd. At ff_cold that NMOS sank about 15 uA, more than the fingers gave, so ready sat at 0.76 V and hold never fell: each OTA kept n1 low while xm7 ran, and both outputs sat near 1.8 V against the parking switches, with pd low (pdentry bench on the schematic). The detector now compares one finger of xm7 with three quarters of the reference diode, a ratio that holds at every corner, and pd clears it in power-down, where iref is off.
 
 Output pulled below the range when xm7's gate was lifted first
-  The class-AB OTA's first power-down device on g7, a 4/0.15 um PMOS, took its gate from pddb, about a nanosecond before holdn1 pulls n1 low. xm7 let go while xm6 still pulled, and with the drawn cells extracted the output near 0.32 V fell to 0.279 V (5 ns mean) at ss_cold, under the entry_low row's 0.3 V. A weaker lift on pddb (1/0.5 or 0.42/1 um) left xm7 on while n1 fell and drew g7 down through xcb, and vout rose to 1.65 to 1.71 V. An inverter on holdn1 inside the OTA now drives the lift, so xm7 and xm6 let go together: 0.317 V at the worst corner.
+  The class-AB OTA's first power-down device on g7, a 4/0.15 um PMOS, took its gate from pddb, about a nanosecond before holdn1 pulls n1 low. xm7 let go while xm6 still pulled, and with the drawn cells extracted the output near 0.32 V fell to 0.279 V (5 ns mean) at ss_cold, under the entry_low row's 0.3 V. A weaker lift on pddb (1/0.5 or 0.42/1 um) left xm7 on while n1 fell and drew g7 down through xcb, and vout rose to 1.65 to 1.71 V. An inverter on holdn1 inside each OTA then drove the lift. Drawn, it read 0.260 V at ss_cold: holdn1, now loaded with about 70 fF by the drawn pdown, both OTAs' trunks and the estimated wire, ramped for 17 ns through its 0.42/1 um driver, and the inverter lifted g7 a few nanoseconds before xpd had pulled n1 down. The driver is now three times as wide, and the inverter's NMOS twice its PMOS, so that pdg falls as xpd begins to conduct. A driver three times as wide alone left vout at 1.103 V when parked from the top of the range at ss_cold, and a long inverter (0.42/1 and 0.84/1 um) at 1.41 V.
 
 Layout
 ------

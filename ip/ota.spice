@@ -45,8 +45,8 @@ xcs sr vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, a sixth of xcb, so g7
 xpdf vbpf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts xcf's 4 pf by 1 v in about 20 ns
 * g7 is lifted together with n1's pull-down. lifted on pdb, a nanosecond earlier, xm7 let go while
 * xm6 still pulled, and an output near 0.32 v fell to 0.28 v at ss_cold
-xpin pdg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives xpdg's gate only
-xpip pdg pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
+xpin pdg pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xpip, so pdg falls early on holdn1's edge, as xpd begins to conduct
+xpip pdg pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, see xpin
 xpdg g7 pdg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts g7 against xcb's pull while n1 goes low
 xpdo vbo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbo has no current in power-down
 xpd n1 pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds n1 under 0.1 v against xm10's 280 ua, so xm6 lets go of out

@@ -36,8 +36,8 @@ xholdpa hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xholdpb hold ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xholdpa
 xslow1n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns
 xslow1p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns
-xslow2n holdn1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 ns into both xpd
-xslow2p holdn1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, about 1 ns into both xpd
+xslow2n holdn1 holdb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three times xslow1n; at its width holdn1 ramped for 17 ns at ss_cold, and xm6 and xm7 let go apart
+xslow2p holdn1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ matches xslow2n
 
 * output parking
 xpk1 v1 hold vsg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kohm at tt; short, because a 10/0.5 um channel kicked vout 20 mv up as it formed

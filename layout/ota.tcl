@@ -20,8 +20,8 @@ set sizes {
     xrk1 {nfet_01v8 0.5 20 1}
     xrk2 {nfet_01v8 0.5 20 1}
     xpdf {pfet_01v8 4 0.5 1}
-    xpin {nfet_01v8 1 0.15 1}
-    xpip {pfet_01v8 2 0.15 1}
+    xpin {nfet_01v8 2 0.15 1}
+    xpip {pfet_01v8 1 0.15 1}
     xpdg {pfet_01v8 4 0.15 1}
     xpdo {pfet_01v8 1 0.5 1}
     xpd  {nfet_01v8 4 0.15 1}

@@ -10,7 +10,7 @@ set sizes {
     xrdyr   {nfet_01v8 0.42 0.15 1}
     xrdyn   {nfet_01v8 3 4 1}
     xslow1n {nfet_01v8 0.42 1 1}
-    xslow2n {nfet_01v8 0.42 1 1}
+    xslow2n {nfet_01v8 1.26 1 1}
     xpdd1n  {nfet_01v8 0.42 1 1}
     xpdd2n  {nfet_01v8 0.42 1 1}
     xciref  {nfet_01v8 1 0.5 1}
@@ -20,7 +20,7 @@ set sizes {
     xholdpa {pfet_01v8 1 0.15 1}
     xholdpb {pfet_01v8 1 0.15 1}
     xslow1p {pfet_01v8 0.84 1 1}
-    xslow2p {pfet_01v8 0.84 1 1}
+    xslow2p {pfet_01v8 2.52 1 1}
     xinvp   {pfet_01v8 2 0.15 1}
     xpdd1p  {pfet_01v8 0.84 1 1}
     xpdd2p  {pfet_01v8 0.84 1 1}
@@ -55,7 +55,7 @@ proc row {name fingers {local {}}} {
 
 # nmos, the parking switches and virtual-ground holds at the foot, next to the integrators.
 # the wake detector sits at the boundary with the pmos block, to keep its weak ready node short.
-foreach {first second} {xpk1 xpk2 xvg1 xvg2 xinvn xholdna xholdna xholdnb xslow1n xslow2n
+foreach {first second} {xpk1 xpk2 xvg1 xvg2 xinvn xholdna xholdna xholdnb
         xslow1n xpdd1n xslow1n xpdd2n xciref xcvbn xciref xcvcg xciref xcvcas} {
     same_unit $first $second
 }
@@ -74,7 +74,7 @@ set nmos_block [plan_block [list \
     [row xinvn [concat [finger_run pd vss pdb 1] [finger_run pdb hold holdm 1] [finger_run ready holdm vss 1]] {vss holdm}]] vss right]
 
 # pmos, xcvbp at the head next to the bias ports
-foreach {first second} {xholdpa xholdpb xslow1p xslow2p xslow1p xpdd1p xslow1p xpdd2p} {
+foreach {first second} {xholdpa xholdpb xslow1p xpdd1p xslow1p xpdd2p} {
     same_unit $first $second
 }
 set pmos_block [plan_block [list \

@@ -112,7 +112,7 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 | Cell | File | Ports |
 |---|---|---|
-| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb |
+| ota | ip/ota.spice | vdd vss inp inn out vbt vbp vbn vcasn vcg pd pdb sample share |
 | bias | ip/bias.spice | vdd vss iref vbt vbp vbn vcasn vcg |
 | clkgen | ip/clkgen.spice | vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb |
 | tgate | ip/tgate.spice | vdd vss a b en enb (a is the driven terminal) |
@@ -149,7 +149,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the model, runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification and the project's own rows on the whole filter. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. `signoff/signal.toml` checks the drawn signal path, each cell alone on its extraction: DRC, LVS, the capacitor ratio error (at most 0.5 %, `bench/caps.sp`), the on-resistance of two tgate units in parallel over 0.3 to 1.1 V (at most 1 kOhm, `bench/switch.sp`) and of nswitch at 0.40 V (at most 1 kOhm, `bench/nswitch.sp`), and a planted layout fault (`tests/faults/caps_c3_unit_on_c1.patch`, one unit of C3 with its top plate wired to C1's) that LVS must catch. Other targets:
+`make test` builds the model, runs the Python tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints the pending list. `signoff/digbiquad.toml` holds every row of the specification and the project's own rows on the whole filter. `signoff/ota.toml` checks the drawn OTA and bias cell alone: DRC, LVS, the extracted gain row, and a planted layout fault (`tests/faults/ota_cg_gate_to_vcasn.patch`, xm8's gate strapped to vcasn) that LVS must catch. `signoff/signal.toml` checks the other drawn cells, each alone on its extraction: DRC, LVS, the capacitor ratio error (at most 0.5 %, `bench/caps.sp`), the on-resistance of two tgate units in parallel over 0.3 to 1.1 V (at most 1 kOhm, `bench/switch.sp`) and of nswitch at 0.40 V (at most 1 kOhm, `bench/nswitch.sp`), the clock generator's non-overlap gap under the network's switch and wire loads (at least 0.5 ns, `bench/clkgen.sp`), the on-resistance of a parking switch of pdown at 0.70 V (at most 2 kOhm, `bench/pdpark.sp`), and two planted layout faults that LVS must catch (`tests/faults/caps_c3_unit_on_c1.patch`, one unit of C3 with its top plate wired to C1's, and `tests/faults/pdown_xpk2_gate_on_pdb.patch`, the gate of vout's parking switch drawn on pdb in place of hold). Other targets:
 
 | Target | Run |
 |---|---|
@@ -163,7 +163,7 @@ make test
 | `make datasheet` | rewrites `doc/datasheet.md` from the last `signoff run` |
 | `make design` | the capacitor ratios, the rounded units and the noise gains |
 | `make caps` | rewrites `ip/caps.spice` |
-| `make layout` | draws and extracts the OTA, bias cell, capacitor arrays, tgate and nswitch into `build/layout/` (also run by `make test`) |
+| `make layout` | draws and extracts every leaf cell into `build/layout/` (also run by `make test`) |
 | `make layout-png` | redraws `doc/ota_layout.png` and the two arrays' pictures, `doc/caps_int1.png` and `doc/caps_int2.png` |
 | `make crossings` | the blocks' shortest benches at the crossings of the specification's ranges, outside CI; rewrites `doc/crossings.rst` |
 
