@@ -1,4 +1,5 @@
 CONFIG := signoff/digbiquad.toml
+CELLS := ota bias caps tgate nswitch clkgen pdown
 CORNER := tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH := filter
@@ -16,7 +17,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	mkdir -p build/layout
-	@for cell in ota bias caps tgate nswitch clkgen pdown; do \
+	@for cell in $(CELLS); do \
 	  rm -f build/layout/$$cell.gds; \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  if ! test -s build/layout/$$cell.gds || grep -q "^Error" build/layout/$$cell.log; then \

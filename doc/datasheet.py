@@ -13,7 +13,6 @@ CONFIGS = [ROOT / "signoff" / "digbiquad.limits.toml", ROOT / "signoff" / "digbi
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PLACEHOLDER = re.compile(r"@(worst|where):(\w+)@")
-SCHEMATIC_BENCHES = {"clkgen"}
 
 
 class DatasheetError(Exception):
@@ -70,8 +69,6 @@ def source(figure):
         return "model"
     if figure.endswith("area_um2"):
         return "layout"
-    if bench in SCHEMATIC_BENCHES:
-        return "schematic"
     return "transistors, drawn cells extracted"
 
 

@@ -136,7 +136,7 @@ def draw_response(figure, gains):
 def read_settling(run):
     path = folder(run, "settle", SETTLE_CORNER) / "settle.txt"
     table = wrdata.read(path, scale="time")
-    options = argparse.Namespace(phase="phase", signal="output", guard=SETTLE_GUARD, tol=SETTLE_TOL)
+    options = argparse.Namespace(phase="phase", signal="output", guard=SETTLE_GUARD, tol=SETTLE_TOL, relative=None)
     steps = []
     for after in SETTLE_STARTS:
         start, end, initial, final, settled_ns = settle.step_settling(table, options, after)

@@ -1,6 +1,6 @@
 # digbiquad datasheet
 
-digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for SKY130. It runs from a 10 MHz clock, its -3 dB point is 1.0 MHz, and it drives the sampling ADC of a motor-control current-sense channel. Its passband gain is one, and its output is referred to a 0.70 V signal ground. The filter is a Fleischer-Laker biquad of two integrators around one OTA design, a two-stage amplifier whose compensation capacitor returns through a common-gate current buffer, so the amplifier has no right-half-plane zero. It needs no trimming.
+digbiquad is a switched-capacitor, second-order Butterworth low-pass filter for SKY130. It runs from a 10 MHz clock, its -3 dB point is 1.0 MHz, and it drives the sampling ADC of a motor-control current-sense channel. Its passband gain is one, and its output is referred to a 0.70 V signal ground. The filter is a Fleischer-Laker biquad of two integrators around one OTA design, a two-stage amplifier whose compensation capacitor returns through a common-gate current buffer, so the amplifier has no right-half-plane zero, and whose class-AB output stage sources several times its quiescent current while the output rises. It needs no trimming.
 
 ```
                  +--------+  p1 p1e p2 p2e and complements
@@ -60,11 +60,11 @@ With the clock stopped, every switch holds its last state, both integrators hold
 
 ### Power-down
 
-pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg, and holds both virtual grounds at vcm. pd may rise at any time while the filter runs. A clamp lifts vbp at once, so that each OTA's output source lets go within about 20 ns, and the parking switches close at once. About 2 ns later the other clamps pull iref, vbn, vcg and vcasn to vss and vbt to vdd, and each OTA lifts its filtered bias vbpf and holds its first-stage output low. Entered in the middle of p1 or of p2 with vin at 1.08 V, or of p1 with vin at 0.32 V, both outputs stay between @worst:entry_low@ and @worst:entry_high@ V, read through a 5 ns mean (entry_low and entry_high rows), and vsg sources or sinks at most @worst:entry_vsg@ mA (entry_vsg row, @where:entry_vsg@). pd is a static CMOS input. The clock may keep running while pd is high, or be held low or high.
+pd high stops the bias and parks both integrator outputs, v1 and vout, at vsg, and holds both virtual grounds at vcm. pd may rise at any time while the filter runs. A clamp lifts vbp and the parking switches close at once. About 2 ns later the other clamps pull iref, vbn, vcg and vcasn to vss and vbt to vdd, and each OTA lifts its filtered bias vbpf, holds its first-stage output low and lifts its output source's gate, so that both output devices let go together. Entered in the middle of p1 or of p2 with vin at 1.08 V, or of p1 with vin at 0.32 V, both outputs stay between @worst:entry_low@ and @worst:entry_high@ V, read through a 5 ns mean (entry_low and entry_high rows), and vsg sources or sinks at most @worst:entry_vsg@ mA (entry_vsg row, @where:entry_vsg@). pd is a static CMOS input. The clock may keep running while pd is high, or be held low or high.
 
-A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most @worst:pd_power@ uW with the clock running (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench of the same run reads 53.6 uW at tt). With the clock held low or high it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
+A reference current left running in power-down flows to vss through the iref clamp, so iref's source must comply down to about 15 mV or be stopped with the IP. After entry from the running filter, the IP draws at most @worst:pd_power@ uW with the clock running (pd_power row, @where:pd_power@, reference excluded), nearly all of it the clock generator driving the switch gates (the clkgen bench of the same run reads 51.6 uW at tt). With the clock held low or high it draws at most @worst:pd_leak@ uA (pd_leak row, @where:pd_leak@), the off-state leakage of the IP's devices. At the cold corners that figure is a few nanoamperes of either sign, within the solver's tolerance of zero. Both outputs sit within @worst:park@ mV of vsg with vin anywhere from 0.3 to 1.1 V (park row, @where:park@, vin at either end).
 
-After pd falls, the bias restarts at once, but the outputs stay parked and each first-stage output held low until a finger of the output source carries three quarters of its settled current. The virtual grounds stay above @worst:wake_ground@ V (wake_ground row, @where:wake_ground@), and the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us after pd falls (wake row, @where:wake@). The samples taken while pd is high are not valid.
+After pd falls, the bias restarts at once, but the outputs stay parked and each first-stage output held low until a unit of the vbp bias family carries three quarters of its settled current. The virtual grounds stay above @worst:wake_ground@ V (wake_ground row, @where:wake_ground@), and the ADC's samples stay within 5 mV of their final value at most @worst:wake@ us after pd falls (wake row, @where:wake@). The samples taken while pd is high are not valid.
 
 ### Anti-aliasing
 
@@ -75,7 +75,7 @@ The filter samples vin at 10 MHz. Signals within 1 MHz of any multiple of 10 MHz
 | View | File | Notes |
 |---|---|---|
 | Schematic | ip/digbiquad.spice and the cells in ip/ | hand-written SPICE; ip/caps.spice is written by ip/caps.py |
-| Layout | layout/ota.tcl, bias.tcl, caps.tcl, tgate.tcl, nswitch.tcl | Magic scripts that draw the OTA, the bias cell, the capacitor arrays and the two switches; `make layout` writes their GDS |
+| Layout | layout/ota.tcl, bias.tcl, caps.tcl, tgate.tcl, nswitch.tcl, clkgen.tcl, pdown.tcl | Magic scripts that draw every leaf cell; `make layout` writes their GDS |
 | Extracted netlist | build/layout/*.spice | written by `make layout`, parallel fingers and units merged; not delivered as files |
 | Model | model/digbiquad.sv | real-number SystemVerilog, runs under Verilator |
 | Benches | bench/ | plain ngspice decks, run by `signoff` at every corner |
@@ -88,7 +88,7 @@ The corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C with resistors 
 
 @characteristics@
 
-Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The supply rejection misses its 40 dB target at every corner: 10 mV on vdd reaches the held samples @worst:psrr@ dB down at @where:psrr@, so 100 mV of motor-drive ripple at the supply gives tones of about 3.5 mV there. The worst tone is the 1 MHz one at every corner but ss_cold, where it is the 700 kHz one. The supply must be filtered or regulated for the IP where its ripple matters to the channel.
+Stretch rows are targets beyond the specification's limits and gate nothing. The stretch row for the unity-gain bandwidth is not met: 100 MHz at ss_hot needs about 25 % more transconductance in the input pair with the 5 pF compensation capacitor that the noise row needs, and the power left under the limit does not buy it. The supply rejection meets its 40 dB target at tt, ss_hot and ff_cold and misses it at ss_cold and ff_hot: 10 mV on vdd reaches the held samples @worst:psrr@ dB down at @where:psrr@, so 100 mV of motor-drive ripple at the supply gives tones of about 3.3 mV there. The worst tone is the 1 MHz one at every corner but ss_cold, where it is the 700 kHz one. The supply must be filtered or regulated for the IP where its ripple matters to the channel.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it is the sum of .noise runs of each integrator with its switches held, weighted by the sampled-data recurrences of the capacitor set, plus kT/C of each switched capacitor.
 
@@ -98,15 +98,15 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured on transistors at tt and ff_hot, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit ce533fd, whose circuit is that of the run below.
+THD was also measured on transistors at tt and ff_hot, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit e41482a, whose circuit is that of the run below.
 
 | THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
 |---|---|---|
 | model, this run | @thd_model_tt@ dB | @thd_model_ff_hot@ dB |
-| transistors, the ADC's held sample | -82.6 dB | -75.6 dB |
-| transistors, vout | -79.2 dB | -74.7 dB |
+| transistors, the ADC's held sample | -83.4 dB | -80.1 dB |
+| transistors, vout | -78.9 dB | -77.6 dB |
 
-The model agrees with the held sample within 0.4 dB at both corners. Distortion rises at the hot corners, where the OTA's gain at 0.3 V out is lowest.
+The model agrees with the held sample within 0.7 dB at tt and reads 3.9 dB more distortion at ff_hot. Distortion rises at the hot corners, where the OTA's gain at 0.3 V out is lowest.
 
 ## Plots
 
@@ -136,7 +136,7 @@ The model's output spectrum for a 0.8 Vpp, 200 kHz tone at the corner with the w
 
 ![Drawn OTA](ota_layout.png)
 
-The drawn OTA, 105.2 x 129.5 um.
+The drawn OTA, 97.9 x 129.5 um, with its class-AB output stage.
 
 ![int1's capacitor array](caps_int1.png)
 
