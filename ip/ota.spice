@@ -27,16 +27,16 @@ xcc na out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, large for low kt/c noise
 * 400 kohm, so g7 sits at vbo on average and the quiescent current is 30 units of the vbo diode.
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ narrow, so n1 sits at d1's level and the pair's drains match
 xm7 out g7 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.0 pd=65.8 ps=69.0 $ 30 units of the vbo diode, 300 ua; 1 um keeps its gate small against xcb
-xcb n1 g7 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pf, about three times xm7's gate and xcs
+xcb n1 g7 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pf, about twice xm7's gate and xcs together
 xm11 vbo vbo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit of xm7
 xm12 vbo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of xm9, 10 ua
 xcbo vbo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, takes xcs's charge each cycle
 xss1 sr sample vbo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos, because vbo sits as low as 0.3 v at ss
 xss2 sr share g7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xss1
 * g7 and sr have no dc path through the switches, so a keeper across each gives them one
-xrk1 g7 vdd sr vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ longest bin, 0.5 um wide because 0.42 has no valid model at ss; about 0.5 mohm each
+xrk1 g7 vdd sr vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ longest bin, 0.5 um wide because 0.42 has no valid model at ss; about 0.5 mohm each at ss_hot
 xrk2 sr vdd vbo vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xrk1
-xcs sr vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, a sixth of xcb, so g7 recovers within a microsecond; drawn 25.3 x 4.8 um, the same area, to fit between xcb and the switches
+xcs sr vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, a sixth of xcb, so g7's level recovers with a time constant under a microsecond; drawn 25.3 x 4.8 um, the same area, to fit between xcb and the switches
 
 * power-down
 * xrf is an nmos and cannot pass vdd, so vbp at vdd left vbpf behind and xm10 sourcing into n1 for

@@ -71,6 +71,8 @@ The OTA's output stage was class A until this release, with xm7 at 450 uA on vbp
 | Wake | 5 us max | 3.73 us | 4.03 us | ss_hot |
 | THD on transistors, held sample, tt and ff_hot | no worse | -82.6 and -75.6 dB | -83.4 and -80.1 dB | tt |
 
+Every target is met. Wake at ss_hot grew from 3.53 to 4.03 us when xm7's gate came to be lifted together with n1's pull-down rather than on pddb, so that g7 is released only with n1 when the wake detector lets go.
+
 The settle bench also prints int1's own settling, to 0.1 % of its largest step in p2 that stays in the signal range: 38.8 ns at ss_hot (19.8 to 38.8 ns over the corners). int1 is slower than int2, because its feedback factor while integrating is lower, and its output is sampled by C2 only at the end of the following p1. The same bench steps a lone OTA with int2's feedback factor, its own bias and the running refresh by 0.5 V, and follows its held output for 34 cycles: the output stage's slow tail, the doublet of the refresh's high-pass corner, moves it by 0.034 to 0.051 % of the step (ss_hot worst), under the 0.1 % that settling allows. Phase margin comes from the loop benches, which hold both refresh switches closed, so that g7 reaches vbo through about 10 kOhm and follows n1 above a few megahertz, against about 0.25 MHz with the clock running.
 
 | Row of the project's own | Result | Limit | Worst at |
@@ -106,7 +108,7 @@ The power-down rows are the project's own, for a mode beyond the specification. 
 
 The supply-rejection bench sums 10 mV tones at 100, 300, 700 and 1000 kHz on vdd, with vin at vsg, and fits them in the ADC's held samples. It needs reltol=1e-4, because at the default tolerance the samples scatter by about as much as the tones. The rejection is 42.3 dB at tt and 29.6 dB at ss_cold, over the 40 dB target at tt, ss_hot and ff_cold and under it at ss_cold and ff_hot (38.5 dB), so 100 mV of supply ripple gives tones of 0.6 to 3.3 mV at the output. A rail filter or regulator ahead of the IP is the datasheet's advice.
 
-The settling bench steps int2 by 0.5 V through a 12-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.2 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, on the previous release's circuit (commit 641c0f8, class-A output stage, clkgen and pdown from their schematics), and every row held there (`doc/crossings.rst`, `make crossings`; 14 minutes on 8 cores with `--jobs 8`). That report was not rerun for this release.
+The settling bench steps int2 by 0.5 V through a 12-unit capacitor and the network's own switches. That capacitor loads int2's virtual ground with 1.2 pF that the filter does not have, so the figure is pessimistic by a few nanoseconds. The shortest benches of each block were also run at the crossings of the specification's ranges that the corners do not cover, on this release's circuit (commit 5eb8961) with every cell drawn and extracted, and every row holds there (`doc/crossings.rst`, `make crossings`; 20 minutes on 8 cores with `--jobs 8`).
 
 ## Ports
 
@@ -210,7 +212,7 @@ Every time is the user CPU of one `signoff sim` run at tt with one thread for ea
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (30 devices for the OTA, 7 for the 141 units of the capacitor arrays, 8 for a tgate, 68 for the clock generator and 27 for pdown) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765, f8a3115 and 641c0f8 took 74 to 83 CPU minutes and 13.5 to 14.6 minutes on 8 cores, with nothing else on the machine; the last also enters power-down with vin near the bottom of the range. On a machine with 2 cores and three times slower, a run would take about two hours, at CI's limit.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765, f8a3115 and 641c0f8 took 74 to 83 CPU minutes and 13.5 to 14.6 minutes on 8 cores, with nothing else on the machine; the last also enters power-down with vin near the bottom of the range. On a machine with 2 cores and three times slower, a run would take about two hours, at CI's limit. On the machine of this release, in one session, the clean run of f4c8004 took 74.8 CPU minutes and 13.2 minutes on 8 cores. That of e41482a took 88.4 CPU minutes and 17.4 minutes: its settle bench runs 13 % longer, and three planted faults shared the cores, so that the xm6 fault, which the thd row no longer catches and which therefore runs the model bench at every corner, took 4 minutes. With the second xm6 entry taken out and each fault redrawing only the cell it patches, the clean run of 5eb8961, whose circuit is e41482a's, took 83.5 CPU minutes and 14.7 minutes on 8 cores, with SIGNOFF PASS on the OTA and signal configurations and SIGNOFF OPEN on the filter's, for the listed miss alone.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the OTA and requires the pm_out row to fail; in the clean run of e41482a it read 30.9 degrees at ff_cold. The planted fault `tests/faults/caps_c3_unit_on_c1.patch` wires the top plate of one C3 unit in the middle of int1's array to C1's track beside it, a slip of one stub; `signoff/signal.toml` requires LVS of the arrays to fail, and it does. A plain run of the ratio bench on that extraction reads 9.95 % at tt.
 
