@@ -212,7 +212,7 @@ Every time is the user CPU of one `signoff sim` run at tt with one thread for ea
 
 Magic extracts every finger of the drawn cells as a device of its own, about 300 in all against 13 in the schematic, which made the benches three to four times slower than on the schematic. `make layout` therefore extracts the flattened cells with Magic itself, with the same settings as signoff, and `layout/merge.py` merges parallel fingers into one device with a multiplier. Every node keeps its junction area and perimeter, and the multiplier also enters the kit's mismatch formulas, so a merged device varies as its fingers do together. The filter benches simulate that netlist (30 devices for the OTA, 7 for the 141 units of the capacitor arrays, 8 for a tgate, 68 for the clock generator and 27 for pdown) once signoff has matched it against the schematic, and `signoff/ota.toml` simulates Magic's unmerged extraction: both read the same gain and bandwidth. KLU as the linear solver takes a third to a half off the transient benches.
 
-Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765, f8a3115 and 641c0f8 took 74 to 83 CPU minutes and 13.5 to 14.6 minutes on 8 cores, with nothing else on the machine; the last also enters power-down with vin near the bottom of the range. On a machine with 2 cores and three times slower, a run would take about two hours, at CI's limit. On the machine of this release, in one session, the clean run of f4c8004 took 74.8 CPU minutes and 13.2 minutes on 8 cores. That of e41482a took 88.4 CPU minutes and 17.4 minutes: its settle bench runs 13 % longer, and three planted faults shared the cores, so that the xm6 fault, which the thd row no longer catches and which therefore runs the model bench at every corner, took 4 minutes. With the second xm6 entry taken out and each fault redrawing only the cell it patches, the clean run of 5eb8961, whose circuit is e41482a's, took 83.5 CPU minutes and 14.7 minutes on 8 cores, with SIGNOFF PASS on the OTA and signal configurations and SIGNOFF OPEN on the filter's, for the listed miss alone.
+Before the model bench landed, a clean `.ci/run` took 30.1 CPU minutes and 5.1 minutes on 8 cores; the previous release's took 76.5 CPU minutes and 18.8 minutes on the same machine, while other runs shared it. The model bench and its planted fault added about 11 CPU minutes, and the wake bench about 5: the clean runs of commits e9501e9, e7dee7a and e5f3a99 took 46.5 to 49.6 CPU minutes and 8.6 to 9.1 minutes on 8 cores. With the signal path drawn, the pdentry bench (about 4 CPU minutes over five corners) and the psrr bench (about 17), the clean runs of commits 80ba765, f8a3115 and 641c0f8 took 74 to 83 CPU minutes and 13.5 to 14.6 minutes on 8 cores, with nothing else on the machine; the last also enters power-down with vin near the bottom of the range. On a machine with 2 cores and three times slower, a run would take about two hours, at CI's limit. On the machine of this release, in one session, the clean run of f4c8004 took 74.8 CPU minutes and 13.2 minutes on 8 cores. That of e41482a took 88.4 CPU minutes and 17.4 minutes: its settle bench runs 13 % longer, and three planted faults shared the cores, so that the xm6 fault, which the thd row no longer catches and which therefore runs the model bench at every corner, took 4 minutes. With the second xm6 entry taken out and each fault redrawing only the cell it patches, the clean run of 5eb8961, whose circuit is e41482a's, took 83.5 CPU minutes and 14.7 minutes on 8 cores, with SIGNOFF PASS on the OTA and signal configurations and SIGNOFF OPEN on the filter's, for the listed miss alone. A second clean run, of c11da18 (the same circuit and benches, with the crossings report and comments changed), took 103.3 CPU minutes and 17.5 minutes with the same verdicts: the same work took a quarter more CPU time than an hour earlier, so this machine's speed varied within the session, and the 15-minute goal was met on the faster of the two runs only.
 
 The planted fault `tests/faults/cc_to_first_stage.patch` returns Cc to the first-stage output, a plain Miller capacitor, in the schematic and the drawn OTA alike. The faults check applies it to a copy, redraws the OTA and requires the pm_out row to fail; in the clean run of e41482a it read 30.9 degrees at ff_cold. The planted fault `tests/faults/caps_c3_unit_on_c1.patch` wires the top plate of one C3 unit in the middle of int1's array to C1's track beside it, a slip of one stub; `signoff/signal.toml` requires LVS of the arrays to fail, and it does. A plain run of the ratio bench on that extraction reads 9.95 % at tt.
 
