@@ -140,6 +140,18 @@ N-wells of one net too close
 Merge refused a cell without transistors
   layout/merge.py stopped on a cell with no transistor, so the capacitor arrays could not be merged. It now refuses only a cell with no device at all.
 
+Port labels shorted through metal2
+  The first pdown script labelled its port trunks on metal1 where a metal2 ring tie crossed them. Magic attaches such a label to the metal2, and LVS found every port joined to vss or vdd. The trunks now run 0.7 um past the rings and carry their labels there.
+
+Hold driver's inner supply strips left open
+  pdown's holdn1 driver drawn as three and then four 0.42 um fingers left its inner vss and vdd strips unconnected, because fingers under 1 um take one bar only and the script ties supply strips to the ring at a row's ends alone. LVS found the extra devices. The driver is one 1.26/1 um NMOS and one 2.52/1 um PMOS finger.
+
+N-wells of one net stacked too close
+  The redrawn OTA stacked two blocks whose n-wells are both on vdd 0.7 um apart, under the 1.27 um n-well spacing, because stack_column added its spacing only between wells on different nets. It now spaces every pair of neighbouring wells.
+
+Two bars refused on 0.84 um fingers
+  draw_row's bar check refused two bars on a 0.84 um finger, because of a rounding of its width (0.5599 against 0.56 um). pdown draws its 0.84 um PMOS delay devices one to a row instead.
+
 Benches
 -------
 
@@ -178,3 +190,6 @@ Held sample read while the ADC's signal switch opened
 
 Tail read through the servo's drift
   The lone OTA that shows the output stage's slow tail in the settling bench first set its DC level with 1 GOhm across its 2.2 pF feedback capacitor. After the 0.5 V step that resistor carried 0.5 nA, and the held output fell by 0.23 mV a microsecond, a straight line that read as a 0.17 % tail at ss_hot. With 1 TOhm the held output moves by 0.07 mV over 34 cycles, 0.013 %.
+
+Planted fault no longer caught by the thd row
+  With the class-AB output stage the planted xm6_two_fingers fault (xm6 at two fingers in place of four) reads -67.2 dB of model THD at ff_hot and -67.9 dB at ss_hot, inside the -60 dB limit, where the class-A stage read -59.4 dB. The faults check therefore no longer sees the thd row fail. The fault stays in with the thd row as its check and stands in signoff/pending as a listed miss. The saturation row catches the same patch (26 mV at ss_hot against 50 mV) in a run outside CI.

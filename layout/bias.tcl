@@ -114,6 +114,7 @@ proc draw_resistor {block x0 y0 trunks} {
     return $ends
 }
 set resistor_block [plan_resistor]
+dict set resistor_block draw draw_resistor
 
 # floorplan: one column of blocks left of a channel of metal1 trunks, the capacitors over them
 # in two rows that meet above the channel's right edge, both rows brought out into a strip

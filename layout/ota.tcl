@@ -37,6 +37,92 @@ set capacitors {
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# single nmos fingers too narrow to carry bars over their diffusion, rows of them side by side in
+# one ring. gate contacts are drawn on top only; gates leave upwards and strips downwards, each
+# net to a level of its own that runs out to its trunk.
+proc plan_narrow {rows ring_net} {
+    set gate_nets {}
+    set strip_nets {}
+    set offsets {}
+    set pad 0.0
+    set half 0.0
+    set x 0.7
+    foreach row $rows {
+        if {[is_pmos [dict get $row model]]} {
+            error "narrow rows are drawn for nmos only"
+        }
+        lappend offsets $x
+        set x [expr {$x + [dict get $row span] + 1.0}]
+        set pad [expr {max($pad, [dict get $row pad])}]
+        set half [expr {max($half, [dict get $row width] / 2.0)}]
+        foreach gate [dict get $row gates] {
+            lassign $gate fx net sides dummy
+            if {$dummy} {
+                error "narrow rows have no dummies"
+            }
+            if {$net ni $gate_nets} { lappend gate_nets $net }
+        }
+        foreach net [dict get $row bars] {
+            if {$net ni $strip_nets} { lappend strip_nets $net }
+        }
+    }
+    set ceiling [expr {$pad + 0.45 + 0.6 * ([llength $gate_nets] - 1) + 0.2}]
+    set floor [expr {-$half - 0.45 - 0.6 * ([llength $strip_nets] - 1) - 0.2}]
+    set centre [ongrid [expr {0.55 - $floor}]]
+    return [dict create rows $rows offsets $offsets gate_nets $gate_nets strip_nets $strip_nets \
+        centre $centre pad $pad half $half ring_net $ring_net draw draw_narrow \
+        width [ongrid [expr {$x - 1.0 + 0.7}]] height [ongrid [expr {$centre + $ceiling + 0.55}]]]
+}
+
+proc draw_narrow {block x0 y0 trunks} {
+    dict with block {}
+    ring p $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
+    set yr [expr {$y0 + $centre}]
+    # without its lower gate contact a generated nmos sits 0.155 um below its bounding box's centre
+    set lift 0.155
+    set reach {}
+    foreach row $rows offset $offsets {
+        set xr [expr {$x0 + $offset}]
+        set model [dict get $row model]
+        set length [dict get $row length]
+        foreach segment [dict get $row placed] {
+            lassign $segment middle count
+            place_device $model [dict get $row width] $length $count [expr {$xr + $middle}] [expr {$yr + $lift}] botc 0
+        }
+        set pw [expr {max($length - 0.16, 0.17) + 0.12}]
+        set yp [expr {$yr + [dict get $row pad]}]
+        foreach gate [dict get $row gates] {
+            lassign $gate fx net
+            set x [expr {$xr + $fx}]
+            set level [expr {$yr + $pad + 0.45 + 0.6 * [lsearch $gate_nets $net]}]
+            hwire metal1 $yp [expr {$x - $pw / 2.0 - 0.05}] [expr {$x + $pw / 2.0 + 0.05}] 0.23
+            vwire metal1 $x $yp [expr {$level + 0.13}] 0.26
+            via 1 $x $level
+            dict lappend reach "$net $level" $x
+        }
+        foreach strip [dict get $row strips] {
+            lassign $strip sx net
+            set x [expr {$xr + $sx}]
+            set level [expr {$yr - $half - 0.45 - 0.6 * [lsearch $strip_nets $net]}]
+            vwire metal1 $x $yr [expr {$level - 0.13}] 0.23
+            via 1 $x $level
+            dict lappend reach "$net $level" $x
+        }
+    }
+    set ends {}
+    dict for {key xs} $reach {
+        lassign $key net y
+        if {![dict exists $trunks $net]} {
+            error "no trunk for $net"
+        }
+        set xt [dict get $trunks $net]
+        bar $net $y [expr {min([tcl::mathfunc::min {*}$xs], $xt) - 0.2}] [expr {max([tcl::mathfunc::max {*}$xs], $xt) + 0.2}]
+        via 1 $xt $y
+        lappend ends [list $net $xt $y]
+    }
+    return $ends
+}
+
 # tail source in one row
 set tail_block [plan_block [plan_rows xm5 [single_rows xm5 vbt vdd tail 1 vdd]] vdd]
 
