@@ -151,7 +151,7 @@ The signed-off filter was read again, with short runs outside the project's scri
      - The model took the OTA's input error as y/A(y), with A the incremental gain. The error that holds the output at vsg + y is the integral of dy/A from vsg, and the model read -71.3 dB of THD at tt and -63.7 dB at ff_hot against about -83 and -76 dB on transistors.
      - serious
      - The model integrates 1/A over its gain table, exactly on each linear interval. tests/test_model.py derives the static output for a falling gain table by hand from the integral and checks the model against it. The model now reads -82.2 dB at tt and -75.8 dB at ff_hot.
-     - thd and thd_stretch rows; `make thd` at tt and ff_hot in the datasheet
+     - thd and thd_stretch rows; `make thd` at every corner in the datasheet
    * - 23
      - 10 mV tones on vdd reached the output about 40 dB down, and no row read it.
      - moderate
@@ -177,3 +177,8 @@ The signed-off filter was read again, with short runs outside the project's scri
      - moderate
      - The output stage is class AB. xm7 takes its gate from n1 through a 1.5 pF capacitor, and a 0.25 pF switched capacitor refreshes that gate from xm7's own unit diode each cycle, so xm7 idles at 300 uA and sources several times that while the output rises. The settling bench prints int1's own settling to 0.1 % of its largest step in p2, and the tail of a lone OTA's held output after a 0.5 V step.
      - settle row, with the int1_settle_ns and tail_pct figures beside it
+   * - 28
+     - Documents called the model's THD conservative and the hot corners worst; on transistors ss_cold reads -65.9 dB, beyond the model at any corner.
+     - moderate
+     - README and datasheet claim no bound and give every corner.
+     - `make thd` on 26ae71b, outside CI

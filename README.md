@@ -146,13 +146,13 @@ The ADC must sample on its bottom plate. Its bottom-plate switch must open at th
 
 `model/model.py` is the command bench `model`. At each corner it simulates the extracted OTA and bias with int2's p1 load for the gain at nine output levels from 0.3 to 1.1 V, the unity-gain frequency and the slower of the rising and falling slew rates, and the capacitor arrays for their values. It runs the model on a coherent 0.8 Vpp, 200 kHz output tone for thd_db, and on four tones (200 kHz and 0.8 to 1.2 MHz) for its -3 dB frequency. It then simulates the whole filter on transistors on the same tones, 50 samples after 30 cycles (`bench/tones.sp`), takes the -3 dB frequency the same way, and prints f3db_error_pct with every parameter that it handed the model. The time each phase leaves comes from that same transistor record: from the later rise of the phase and its early copy to the early copy's fall, the shorter of the two integrators' (46.4 ns at tt).
 
-The model reads -76.2 to -87.7 dB of THD over the corners and falls 3 dB within 0.14 % of the transistors at every corner. On transistors with the drawn cells extracted (`make thd` at tt and ff_hot on commit e41482a, gear integration with a 4 ns step limit, about 9 CPU minutes a corner) the ADC's held sample reads -83.4 dB at tt and -80.1 dB at ff_hot, and vout -78.9 and -77.6 dB. The model reads -82.7 and -76.2 dB at those corners, within 0.7 dB of the held sample at tt and 3.9 dB above it at ff_hot, so the model is conservative at the corner that binds. The same runs of the class-A stage (commit f4c8004, same machine and session) read -82.6 and -75.6 dB. An intermediate commit, d61587c, whose OTA differed from e41482a's only in the power-down inverter's sizes and wiring, read -82.2 dB at tt, so the transistor figure moves by about 1 dB with small changes of the drawn cell.
+The model reads -76.2 to -87.7 dB of THD over the corners and falls 3 dB within 0.14 % of the transistors at every corner. It does not bound the transistors' THD. On transistors with the drawn cells extracted (`make thd` at each corner on commit 26ae71b, whose circuit is e41482a's, gear integration with a 4 ns step limit, about 9 CPU minutes a corner), distortion is worst at ss_cold, where the ADC's held sample reads -65.9 dB: inside the -60 dB limit, short of the model's -66 dB stretch target, and about 10 dB more than the model gives for any corner. The model reads 0.3 to 3.9 dB more distortion than the held sample at tt and the hot corners, and 3.5 dB less at ff_cold. The class-A stage (commit f4c8004) read -82.6 dB at tt and -75.6 dB at ff_hot, in the same session as e41482a's -83.4 and -80.1 dB. An intermediate commit, d61587c, whose OTA differed from e41482a's only in the power-down inverter's sizes and wiring, read -82.2 dB at tt, so the transistor figure moves by about 1 dB with small changes of the drawn cell.
 
-| THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
-|---|---|---|
-| model | -82.7 dB | -76.2 dB |
-| transistors, held ADC sample (`make thd`) | -83.4 dB | -80.1 dB |
-| transistors, vout | -78.9 dB | -77.6 dB |
+| THD, 0.8 Vpp at 200 kHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model | -82.7 dB | -87.7 dB | -77.4 dB | -86.0 dB | -76.2 dB |
+| transistors, held ADC sample (`make thd`) | -83.4 dB | -65.9 dB | -77.6 dB | -82.5 dB | -80.1 dB |
+| transistors, vout | -78.9 dB | -65.5 dB | -76.2 dB | -85.9 dB | -77.6 dB |
 
 Until the model integrated the inverse gain, it took the OTA's input error as the output level over the incremental gain there, which is about twice the static error at 0.3 V out. The planted fault `tests/faults/xm6_two_fingers.patch` draws and netlists the output-stage sink xm6 with two fingers in place of four, a slip in its finger count. Mid-swing gain still meets its row, but near 0.3 V out xm6 leaves saturation and the gain there falls by 6 to 10 dB. With the class-A stage the thd row caught it, by 0.6 dB (-59.4 dB at ff_hot). With the class-AB stage the model reads -67.9 dB at ss_hot and -67.2 dB at ff_hot with the fault, inside the -60 dB limit, so the thd row no longer catches it: the fault stays in `signoff/digbiquad.toml` with the thd row as its check, and stands in `signoff/pending` as a listed miss. The saturation row catches the same patch in a run outside CI (margins bench on commit e41482a with the patch applied): xm6's margin falls to 26 mV at ss_hot and 29 mV at ff_hot, against 50 mV. A second fault entry aimed at that row was tried and taken out again, because the three faults then shared the cores and the faults check grew from about 2.5 to 4.5 minutes.
 

@@ -98,15 +98,15 @@ The model computes each charge transfer from the charge balance at the integrato
 
 @model@
 
-THD was also measured on transistors at tt and ff_hot, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit e41482a, whose circuit is that of the run below.
+THD was also measured on transistors at every corner, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit 26ae71b, whose circuit is that of the run below.
 
-| THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
-|---|---|---|
-| model, this run | @thd_model_tt@ dB | @thd_model_ff_hot@ dB |
-| transistors, the ADC's held sample | -83.4 dB | -80.1 dB |
-| transistors, vout | -78.9 dB | -77.6 dB |
+| THD, 0.8 Vpp at 200 kHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model, this run | @thd_model_tt@ dB | @thd_model_ss_cold@ dB | @thd_model_ss_hot@ dB | @thd_model_ff_cold@ dB | @thd_model_ff_hot@ dB |
+| transistors, the ADC's held sample | -83.4 dB | -65.9 dB | -77.6 dB | -82.5 dB | -80.1 dB |
+| transistors, vout | -78.9 dB | -65.5 dB | -76.2 dB | -85.9 dB | -77.6 dB |
 
-The model agrees with the held sample within 0.7 dB at tt and reads 3.9 dB more distortion at ff_hot. Distortion rises at the hot corners, where the OTA's gain at 0.3 V out is lowest.
+The model does not bound the transistors' THD. On transistors distortion is worst at ss_cold, where the held sample reads -65.9 dB: inside the -60 dB limit, short of the model's -66 dB stretch target, and about 10 dB more than the model gives for any corner. The model reads 0.3 to 3.9 dB more distortion than the held sample at tt and the hot corners, and 3.5 dB less at ff_cold.
 
 ## Plots
 

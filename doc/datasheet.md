@@ -136,15 +136,15 @@ The model computes each charge transfer from the charge balance at the integrato
 | ff_cold | 141.35 | 100 | 46.97 | 67.23 | 74.21 | 75.21 | -86.03 | 0.99915 | 0.99782 | 0.133 |
 | ff_hot | 94.44 | 63.4 | 46.16 | 58.06 | 68.61 | 69.86 | -76.22 | 0.99868 | 0.99891 | -0.023 |
 
-THD was also measured on transistors at tt and ff_hot, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit e41482a, whose circuit is that of the run below.
+THD was also measured on transistors at every corner, outside CI (`make thd`, `bench/thd.sp`), on a 0.8 Vpp, 200 kHz output over 500 samples with gear integration and a 4 ns step limit, with the drawn cells extracted, on commit 26ae71b, whose circuit is that of the run below.
 
-| THD, 0.8 Vpp at 200 kHz | tt | ff_hot |
-|---|---|---|
-| model, this run | -82.7 dB | -76.22 dB |
-| transistors, the ADC's held sample | -83.4 dB | -80.1 dB |
-| transistors, vout | -78.9 dB | -77.6 dB |
+| THD, 0.8 Vpp at 200 kHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model, this run | -82.7 dB | -87.71 dB | -77.35 dB | -86.03 dB | -76.22 dB |
+| transistors, the ADC's held sample | -83.4 dB | -65.9 dB | -77.6 dB | -82.5 dB | -80.1 dB |
+| transistors, vout | -78.9 dB | -65.5 dB | -76.2 dB | -85.9 dB | -77.6 dB |
 
-The model agrees with the held sample within 0.7 dB at tt and reads 3.9 dB more distortion at ff_hot. Distortion rises at the hot corners, where the OTA's gain at 0.3 V out is lowest.
+The model does not bound the transistors' THD. On transistors distortion is worst at ss_cold, where the held sample reads -65.9 dB: inside the -60 dB limit, short of the model's -66 dB stretch target, and about 10 dB more than the model gives for any corner. The model reads 0.3 to 3.9 dB more distortion than the held sample at tt and the hot corners, and 3.5 dB less at ff_cold.
 
 ## Plots
 
