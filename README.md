@@ -71,7 +71,7 @@ The OTA's output stage was class A until this release, with xm7 at 450 uA on vbp
 | Wake | 5 us max | 3.73 us | 4.03 us | ss_hot |
 | THD on transistors, held sample, tt and ff_hot | no worse | -82.6 and -75.6 dB | -83.4 and -80.1 dB | tt |
 
-Every target is met. Wake at ss_hot grew from 3.53 to 4.03 us when xm7's gate came to be lifted together with n1's pull-down rather than on pddb, so that g7 is released only with n1 when the wake detector lets go.
+Every target is met. The THD target named tt and ff_hot only: at ss_cold the class-AB stage's held sample reads -65.9 dB (`make thd` on 26ae71b), 3.5 dB worse than the class-A stage's -69.5 dB (`make thd` on f4c8004, whose clkgen and pdown were still schematics). Wake at ss_hot grew from 3.53 to 4.03 us when xm7's gate came to be lifted together with n1's pull-down rather than on pddb, so that g7 is released only with n1 when the wake detector lets go.
 
 The settle bench also prints int1's own settling, to 0.1 % of its largest step in p2 that stays in the signal range: 38.8 ns at ss_hot (19.8 to 38.8 ns over the corners). int1 is slower than int2, because its feedback factor while integrating is lower, and its output is sampled by C2 only at the end of the following p1. The same bench steps a lone OTA with int2's feedback factor, its own bias and the running refresh by 0.5 V, and follows its held output for 34 cycles: the output stage's slow tail, the doublet of the refresh's high-pass corner, moves it by 0.034 to 0.051 % of the step (ss_hot worst), under the 0.1 % that settling allows. Phase margin comes from the loop benches, which hold both refresh switches closed, so that g7 reaches vbo through about 10 kOhm and follows n1 above a few megahertz, against about 0.25 MHz with the clock running.
 
@@ -150,7 +150,7 @@ The model reads -76.2 to -87.7 dB of THD over the corners and falls 3 dB within 
 
 | THD, 0.8 Vpp at 200 kHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model | -82.7 dB | -87.7 dB | -77.4 dB | -86.0 dB | -76.2 dB |
+| model, `.ci/run` of e41482a | -82.7 dB | -87.7 dB | -77.4 dB | -86.0 dB | -76.2 dB |
 | transistors, held ADC sample (`make thd`) | -83.4 dB | -65.9 dB | -77.6 dB | -82.5 dB | -80.1 dB |
 | transistors, vout | -78.9 dB | -65.5 dB | -76.2 dB | -85.9 dB | -77.6 dB |
 
