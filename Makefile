@@ -24,6 +24,10 @@ layout:
 	    grep -v "^Diagnostic" build/layout/$$cell.log | tail -5; echo "layout of $$cell failed"; exit 1; \
 	  fi; \
 	  grep "um$$" build/layout/$$cell.log; \
+	  if ! klayout -b -r layout/implants.drc -rd input=build/layout/$$cell.gds -rd report=$(CURDIR)/build/layout/$$cell.implants.lyrdb \
+	      > build/layout/$$cell.implants.log 2>&1 || grep -q "ERROR" build/layout/$$cell.implants.log; then \
+	    grep -v "^ " build/layout/$$cell.implants.log; echo "implant rules of $$cell failed"; exit 1; \
+	  fi; \
 	  (cd build/layout && CELL=$$cell $(MAGIC) ../../layout/extract.tcl < /dev/null > $$cell.extract.log 2>&1); \
 	  if ! grep -q "exttospice finished" build/layout/$$cell.extract.log; then \
 	    tail -5 build/layout/$$cell.extract.log; echo "extraction of $$cell failed"; exit 1; \

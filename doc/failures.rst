@@ -152,6 +152,9 @@ N-wells of one net stacked too close
 Two bars refused on 0.84 um fingers
   draw_row's bar check refused two bars on a 0.84 um finger, because of a rounding of its width (0.5599 against 0.56 um). pdown draws its 0.84 um PMOS delay devices one to a row instead.
 
+P-well ring drawn as an n+ tap
+  tgate's script drew the tap ring of its p-well before the ring of the deep n-well around it, whose n-well covers the whole deep n-well until its inner part is erased. Magic turns psd into nsd where n-well is painted over it, and the ring stayed n+ after the erase: an n+ diffusion in the p-well, a diode in place of a well contact, which KLayout read as 8 faults of psd.5a (psdm 5 nm past the tap). Magic's extraction joined the ring to the p-well as a contact, so LVS and the simulated netlist did not show it, and signoff's KLayout deck has no psd.5a rule. The ring is now drawn after the erase, and the merged extraction is unchanged. `layout/implants.drc`, run by `make layout` on every cell, now checks implant enclosure and each tap's implant against its well.
+
 Benches
 -------
 

@@ -111,15 +111,17 @@ hwire metal1 $xn_pair [expr {$xn_bus + 0.77}] [expr {$xn_bus + 1.3}] 0.23
 vwire metal1 [expr {$xn_bus + 1.3}] [expr {$xn_pair - 0.75}] $xn_pair 0.23
 land nw [expr {$xn_bus + 1.3}] [expr {$xn_pair - 0.75}]
 land a $xn_bus $xn_pair
-ring p $pw_left $pw_bottom $pw_right $pw_top
-land pw $pw_right $pw_top
-land pw $pw_right $pw_bottom
 
 # deep n-well under the p-well region, tied to vdd through its n-well ring
 rect dnwell {*}$deep
 ring n {*}$deep
 area [expr {$deep_left + 1.03}] [expr {$deep_bottom + 1.03}] [expr {$deep_right - 1.03}] [expr {$deep_top - 1.03}]
 erase nwell
+
+# the pw ring only after that: nwell painted over psd turns it into nsd
+ring p $pw_left $pw_bottom $pw_right $pw_top
+land pw $pw_right $pw_top
+land pw $pw_right $pw_bottom
 
 # xpwp leaves for the pw trunk, xnwp drains into the ring
 well_pair xpwp xnwp $xp_bus $xp_pair [expr {-[bus_height $xp_row]}]
