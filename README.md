@@ -29,7 +29,7 @@ The drawn OTA measures 97.9 x 129.5 um (12,702 um2) and the bias cell 131.0 x 14
 
 ![int1's capacitor array](doc/caps_int1.png) ![int2's capacitor array](doc/caps_int2.png)
 
-The capacitor arrays measure 251.4 x 95.7 um (24,064 um2). They are two grids of separate 7 um MIM units, int1's CA, C1 and C3 (44 units) and int2's CB, C2 and C4 (35 units), placed from a table in the script so that each capacitor's centroid lies on its array's centre (C2 and C4 0.08 unit pitches off), inside a ring of dummy units on vss. Top plates leave in metal4 on the north edge and bottom plates in metal3 on the south edge, and the two kinds of wire meet only at right angles. `tgate` measures 19.2 x 16.1 um, with its signal NMOS in a p-well inside deep n-well and its PMOS in an n-well of its own, both wells switched, and `nswitch` 2.4 x 4.0 um. `make layout` holds every drawn cell to implant rules that the kit's KLayout deck, which signoff runs, does not check (`layout/implants.drc`): psdm and nsdm must enclose diffusion and tap by 0.125 um (psd.5a, nsd.5a; butted junctions are not excused, and no cell has one), must not overlap, and each tap's implant must match its well. Every cell passes. Magic extracts tgate's switched wells as area capacitance only, about 5 and 6 fF against the kit's junctions of about 18 and 16 fF at mid-swing, so the rest of that well charge is not simulated.
+The capacitor arrays measure 251.4 x 95.7 um (24,064 um2). They are two grids of separate 7 um MIM units, int1's CA, C1 and C3 (44 units) and int2's CB, C2 and C4 (35 units), placed from a table in the script so that each capacitor's centroid lies on its array's centre (C2 and C4 0.08 unit pitches off), inside a ring of dummy units on vss. Top plates leave in metal4 on the north edge and bottom plates in metal3 on the south edge, and the two kinds of wire meet only at right angles. `tgate` measures 19.2 x 16.1 um, with its signal NMOS in a p-well inside deep n-well and its PMOS in an n-well of its own, both wells switched, and `nswitch` 2.4 x 4.0 um. `make layout` holds every drawn cell to implant rules that the kit's KLayout deck, which signoff runs, does not check (`layout/implants.drc`): psdm and nsdm must enclose diffusion and tap by 0.125 um (psd.5a, nsd.5a; butted junctions are not excused, and no cell has one), must not overlap, and each tap's implant must match its well. `make layout` stops at any marker; in the `.ci/run` of 4b30018 no cell had one. Magic extracts tgate's switched wells as area capacitance only, about 5 and 6 fF against the kit's junctions of about 18 and 16 fF at mid-swing, so the rest of that well charge is not simulated.
 
 The [datasheet](doc/datasheet.md) gives the pins, timing, power-up and electrical characteristics for the chip integrator.
 
